@@ -1,0 +1,28 @@
+"""Cells of the library and their ports"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class CellInfo:
+    name: str
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    functions: dict = field(default_factory=dict)  # output -> Verilog expression
+    physical: bool = False
+
+    @property
+    def ports(self):
+        return [*self.inputs, *self.outputs, "VDD", "VSS"]
+
+
+CELLS = {
+    "xk_fill_1": CellInfo("xk_fill_1", physical=True),
+    "xk_inv_4": CellInfo("xk_inv_4", ["A"], ["Y"], {"Y": "~A"}),
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise KeyError(f"{name} is not an xorkit cell")
+    return CELLS[name]
