@@ -1,0 +1,59 @@
+# xorkit build
+
+CELLS := xk_fill_1 xk_inv_4
+NO_DEVICE_CELLS := xk_fill_1
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv cells lef views ringcheck test pytest signoff update-views clean
+
+all: views ringcheck
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(GDS)
+
+build/gds/%.gds: cells/%/layout.py tech/rules.toml xorkit/*.py | venv
+	$(PY) cells/$*/layout.py $@
+
+lef: build/lef/xorkit.lef
+
+build/lef/xorkit.lef: $(GDS) xorkit/lef.py | venv
+	$(PY) -m xorkit.lef $(CELLS)
+
+views: lef
+
+ringcheck: $(GDS) | venv
+	$(PY) -m xorkit.ring_check --no-devices $(NO_DEVICE_CELLS) $(GDS)
+
+# copy freshly built views over the committed ones
+update-views: views
+	cp build/lef/xorkit.lef build/lef/xorkit_site.lef lef/
+
+pytest: | venv
+	$(PY) -m pytest
+
+signoff:
+	signoff run signoff/xorkit.toml
+
+test: | venv
+	@status=0; \
+	$(PY) -m pytest || status=1; \
+	$(MAKE) --no-print-directory ringcheck || status=1; \
+	signoff run signoff/xorkit.toml || status=1; \
+	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

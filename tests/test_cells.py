@@ -1,0 +1,165 @@
+import importlib.util
+import re
+
+import klayout.db as db
+import pytest
+
+from xorkit import ROOT, catalog, lef, pcells, rules as rule_table
+
+BUILT = ["xk_fill_1", "xk_inv_4"]
+
+
+def generator(name):
+    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "cells" / name / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    paths = {}
+    for name in BUILT:
+        print(f"building {name}")
+        paths[name] = generator(name).build().write(out / f"{name}.gds")
+    return paths
+
+
+def schematic_widths(name):
+    """Total width of each device type in a cell's schematic."""
+    totals = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0}
+    text = (ROOT / "cells" / name / f"{name}.spice").read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "XM" and len(fields) > 5 and fields[5] in totals:
+            width = re.search(r"\bw=([0-9.]+)u", line)
+            totals[fields[5]] += float(width.group(1))
+    return totals
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_gds_is_one_flat_cell(built, name):
+    layout = db.Layout()
+    layout.read(str(built[name]))
+    tops = layout.top_cells()
+    assert [cell.name for cell in tops] == [name]
+    assert layout.cells() == 1
+
+
+def test_inv_4_fingers_meet_x4():
+    rules = rule_table.load()
+    frame = rule_table.frame(rules)
+    nmos, pmos = generator("xk_inv_4").finger_counts(rules)
+    nmos_total, pmos_total = 2 * nmos * frame.nmos_window, 2 * pmos * frame.pmos_window
+    print(f"xk_inv_4: {2 * nmos} NMOS fingers ({nmos_total:.2f} um), {2 * pmos} PMOS fingers ({pmos_total:.2f} um)")
+    assert nmos_total >= 2.96 and pmos_total >= 4.48
+    widths = schematic_widths("xk_inv_4")
+    assert widths["sg13_lv_nmos"] == pytest.approx(nmos_total)
+    assert widths["sg13_lv_pmos"] == pytest.approx(pmos_total)
+
+
+def via_sites(rect, obstructions, rules):
+    """Via1 places in a Metal1 pin rectangle clear of Metal2 obstructions.
+
+    Columns are the pin's centre line and the Metal2 tracks (pitch 0.42, cell origin on a track),
+    rows the pin's centre line and the Metal1 tracks (pitch 0.48). A via keeps V1.c all round and
+    V1.c1 along the rectangle's long side. This counts places, not the router's own choice."""
+    x0, y0, x1, y1 = (value / 1000 for value in rect)
+    via, enclosure, endcap = rules.via1.size, rules.via1.metal1_enclosure, rules.via1.metal1_endcap
+    m2 = rules.metal2
+    along_x = (x1 - x0) >= (y1 - y0)
+    reach_x = via / 2 + (endcap if along_x else enclosure)
+    reach_y = via / 2 + (enclosure if along_x else endcap)
+    columns = {round((x0 + x1) / 2, 3)} | {round(0.42 * k, 3) for k in range(int(x1 / 0.42) + 2)}
+    rows = {round((y0 + y1) / 2, 3)} | {round(0.48 * k, 3) for k in range(int(y1 / 0.48) + 2)}
+    sites = []
+    for x in sorted(columns):
+        for y in sorted(rows):
+            if x - reach_x < x0 - 1e-9 or x + reach_x > x1 + 1e-9:
+                continue
+            if y - reach_y < y0 - 1e-9 or y + reach_y > y1 + 1e-9:
+                continue
+            landing = (x - m2.width / 2 - m2.space, y - via / 2 - m2.endcap - m2.space,
+                       x + m2.width / 2 + m2.space, y + via / 2 + m2.endcap + m2.space)
+            if any(landing[0] < b[2] / 1000 and b[0] / 1000 < landing[2] and
+                   landing[1] < b[3] / 1000 and b[1] / 1000 < landing[3] for b in obstructions):
+                continue
+            sites.append((x, y))
+    return sites
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_signal_pins_have_two_metal2_access_points(built, name):
+    rules = rule_table.load()
+    cell = lef.read_cell(built[name])
+    for pin in catalog.cell(name).inputs + catalog.cell(name).outputs:
+        obstructions = cell["obstruction"].get("Metal2", [])
+        sites = [site for rect in cell["pins"][pin] for site in via_sites(rect, obstructions, rules)]
+        print(f"{name}/{pin}: {len(sites)} access points")
+        assert len(sites) >= 2
+
+
+def test_via_sites_on_a_small_pin():
+    rules = rule_table.load()
+    # a 0.21 by 1.20 um strip on x = 0.72 from y = 0.40: a via needs 0.145 um above and below,
+    # so rows 0.96 and 1.44 and the centre 1.00 fit, and 0.48 does not
+    strip = (615, 400, 825, 1600)
+    assert via_sites(strip, [], rules) == [(0.72, 0.96), (0.72, 1.0), (0.72, 1.44)]
+    # with the top at 1.585 row 1.44 still fits, at 1.580 it does not
+    assert (0.72, 1.44) in via_sites((615, 400, 825, 1585), [], rules)
+    assert (0.72, 1.44) not in via_sites((615, 400, 825, 1580), [], rules)
+    # a Metal2 obstruction at the top leaves only the lowest row
+    assert via_sites(strip, [(600, 1350, 840, 1600)], rules) == [(0.72, 0.96)]
+
+
+def test_stack_errors():
+    rules = rule_table.load()
+    with pytest.raises(pcells.StackError, match="unknown device type"):
+        pcells.StackPlan(rules, "npn", ["A"], ["VSS", "Y"])
+    with pytest.raises(pcells.StackError, match="at most two gate groups"):
+        pcells.StackPlan(rules, "nmos", ["A", "B", "C"], ["VSS", "-", "-", "Y"])
+    with pytest.raises(pcells.StackError, match="diffusion nets"):
+        pcells.StackPlan(rules, "nmos", ["A"], ["VSS"])
+    with pytest.raises(pcells.StackError, match="over the nmos window"):
+        pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], width=0.315)
+    assert pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], width=0.31).width == 0.31
+
+
+def test_one_site_frame_meets_psd_area():
+    rules = rule_table.load()
+    plan = pcells.FramePlan(rules, 1)
+    area = (plan.width + 2 * plan.psd_overhang) * 2 * plan.psd_half
+    print(f"one-site strip pSD: {area:.4f} um2")
+    assert area >= rules.psd.min_area
+    assert plan.psd_half == rules.psd.strip_half_height
+    assert pcells.FramePlan(rules, 2).psd_overhang == rules.strip.psd_overhang
+
+
+def test_lef_fails_on_a_missing_gds(tmp_path):
+    with pytest.raises(lef.LefError, match="no GDS"):
+        lef.read_cell(tmp_path / "none.gds")
+
+
+def test_lef_fails_on_an_unlabelled_pin(tmp_path, built):
+    layout = db.Layout()
+    layout.read(str(built["xk_inv_4"]))
+    top = layout.top_cells()[0]
+    texts = top.shapes(layout.find_layer(8, 25))
+    for shape in list(texts.each()):
+        if shape.text_string == "A":
+            texts.erase(shape)
+    path = tmp_path / "xk_inv_4.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="carries labels none"):
+        lef.read_cell(path)
+
+
+def test_lef_fails_on_an_unknown_cell(tmp_path, built):
+    layout = db.Layout()
+    layout.read(str(built["xk_inv_4"]))
+    layout.top_cells()[0].name = "nokit_inv_4"
+    path = tmp_path / "nokit_inv_4.gds"
+    layout.write(str(path))
+    with pytest.raises(KeyError, match="not an xorkit cell"):
+        lef.macro(lef.read_cell(path))

@@ -1,0 +1,124 @@
+# xorkit
+
+xorkit is a library of double-height, guard-ringed standard cells for the IHP SG13G2
+process (open PDK 0.3.0 under `$PDK_ROOT/ihp-sg13g2`). Its centre is a fast dual-rail
+XOR-XNOR for PRBS and parity paths on a radar chip, where the cells sit beside LNA and
+VCO blocks and every transistor stack is closed in its own tap ring.
+
+Every cell is 7.56 um tall, two kit rows, on its own site `XorkitDoubleSite`
+(0.48 by 7.56 um). VSS runs on both outer Metal1 rails and VDD on the shared centre rail,
+so the cells place in a kit row pair beside single-height kit cells. Each NMOS stack sits
+in a closed ptap ring whose bottom leg is the tap strip under a VSS rail, and each PMOS
+stack in a closed ntap ring whose top leg is the tap strip under the VDD rail.
+
+## Quick start
+
+On a fresh chip machine, from the checkout:
+
+```
+make        # sets up .venv from the registry and builds every cell and view built so far
+make test   # pytest, then signoff run signoff/xorkit.toml, then the pending list
+```
+
+`make test` fails when pytest or signoff fails. Only a last signoff line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list in `signoff/pending`, which `make test` prints.
+
+## Tools you need
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, models, benches and faults |
+| python3 (3.11 or later) with venv | the generators, the checks and pytest |
+| KLayout, Magic, Netgen | called by signoff |
+| ngspice 45 | characterisation and benches |
+| OpenROAD, Yosys | the demonstrator block |
+
+The Python packages (klayout, numpy, pytest) come from the registry into `.venv`.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) | State |
+| --- | --- | --- | --- | --- |
+| xk_fill_1 | none | 1 | 3.6288 | drawn checks pass |
+| xk_inv_4 | Y = !A, X4 | 10 | 36.288 | drawn checks pass |
+
+Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
+Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
+library is listed in `signoff/pending` until it is built.
+
+xk_inv_4 has five NMOS fingers of 0.31 um and four PMOS fingers of 0.68 um in each half
+(3.10 um and 5.44 um in all, against 2.96 um and 4.48 um for X4). The finger counts are
+derived from the rule table, never typed into the cell.
+
+## Layout
+
+The frame and the rings come from one rule table, `tech/rules.toml`. Each value names the
+rule and section of the kit's document "SG13G2 Layout Rules" that it rests on, or the kit
+row that it matches. `xorkit/rules.py` loads it and stops on a missing key, a value that
+is not positive, off the 5 nm grid or below its rule, and a garbled file.
+
+| Region of the lower half (the upper half mirrors it about y = 3.78) | y from (um) | y to (um) |
+| --- | --- | --- |
+| VSS tap strip, bottom leg of the ptap ring | -0.15 | 0.15 |
+| NMOS Activ | 0.48 | 0.79 |
+| ptap ring top leg | 1.12 | 1.42 |
+| NWell (to 5.81) | 1.75 | |
+| ntap ring bottom leg | 1.99 | 2.29 |
+| PMOS Activ | 2.62 | 3.30 |
+| VDD tap strip, top leg of the ntap ring | 3.63 | 3.93 |
+
+The ring side legs are 0.19 um in from the cell edges. Gate contacts sit inside the rings
+beside the Activ, at the left end of a stack (and at the right end for a second gate). The
+PCells `MosStack` and `DoubleFrame` in `xorkit/pcells.py` are PCellDeclarationHelper
+classes of the KLayout library "xorkit"; they read only the rule table.
+
+A signal that is used in both halves cannot cross the VDD rail on Metal1 or poly, so the
+halves are joined by a short vertical Metal2 strap over the rail. The LEF shows the strap
+as an obstruction, and each half's Metal1 piece of the signal is a pin shape. The two VSS
+rails of a cell are separate pieces, joined by the level above (`joined = ["VSS"]`).
+
+xk_fill_1 draws its strip pSD 0.11 um past each side edge, because a one-site strip of the
+kit's size is under pSD.k and a taller strip would come within pSD.j of the next row's
+NMOS gates. It also carries the kit's PMOS-band pSD across itself, as the kit's own fill
+does, so that kit cells on both sides stay clean.
+
+Each generator `cells/CELL/layout.py` writes `build/gds/CELL.gds`, flattened to one cell.
+
+## Views
+
+| View | Path | Made by | Committed |
+| --- | --- | --- | --- |
+| Schematic | cells/CELL/CELL.spice | hand | yes |
+| Layout generator | cells/CELL/layout.py | hand | yes |
+| GDS | build/gds/CELL.gds | layout.py | no |
+| LEF | lef/xorkit.lef, lef/xorkit_site.lef | xorkit/lef.py from the GDS | yes, generated |
+| Verilog | verilog/xorkit.v | hand, functional only | yes |
+
+`make` writes views to `build/` only. After a change to a cell, run `make update-views`
+to copy the new LEF over the committed one; signoff's rebuilt check compares the two.
+
+## Checks of the project's own
+
+| Command | What it does |
+| --- | --- |
+| `make ringcheck` | `python -m xorkit.ring_check` on every built cell: each NMOS gate lies in a hole of a closed ptap ring and each PMOS gate in a hole of a closed ntap ring, and each ring is contacted and tied through Metal1 to its rail |
+| `make pytest` | the tests of the rule table, the PCells, the LEF writer and the ring check |
+
+The ring check prints each ring it found and a PASS or FAIL line per cell, and exits
+non-zero on any failure. xk_fill_1 has no devices and is named with `--no-devices`.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/`, applied by signoff to a copy of the project and
+listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
+
+| Fault | Patch | Must fail |
+| --- | --- | --- |
+| a 5 nm gap in the top leg of every ptap ring | tests/faults/ring_gap.patch | `make ringcheck`, with "lies in no closed ptap ring" |
+
+## Working on a cell
+
+Run `signoff run signoff/xorkit.toml --only drc,lvs` while you work, and the whole run
+before you commit. `signoff extract signoff/xorkit.toml CELL` writes the extracted
+netlist to `build/extracted/CELL.spice`.
