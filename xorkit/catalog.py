@@ -10,6 +10,7 @@ class CellInfo:
     outputs: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)  # output -> Verilog expression
     physical: bool = False
+    levels: dict = field(default_factory=dict)  # output -> (highest 0, lowest 1) in V or "vdd - 0.1"
 
     @property
     def ports(self):
@@ -19,6 +20,9 @@ class CellInfo:
 CELLS = {
     "xk_fill_1": CellInfo("xk_fill_1", physical=True),
     "xk_inv_4": CellInfo("xk_inv_4", ["A"], ["Y"], {"Y": "~A"}),
+    "xk_xorxnor2_kim22_1": CellInfo("xk_xorxnor2_kim22_1", ["A", "B"], ["X", "XN"],
+                                    {"X": "A ^ B", "XN": "~(A ^ B)"}),
+    "xk_xor2_1": CellInfo("xk_xor2_1", ["A", "B"], ["X"], {"X": "A ^ B"}),
 }
 
 

@@ -56,13 +56,22 @@ class CellBuilder:
         self.layout = db.Layout()
         self.layout.dbu = layers.DBU
         self.top = self.layout.create_cell(name)
-        self.half = self.layout.create_cell(name + "_half")
+        self.half = self.layout.create_cell(name + "_lower")
+        self.upper = None
         self.sites = None
         self.bridge = False
         self.pins = []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
+
+    def target(self, upper):
+        """Cell of a half; the upper half is drawn as if it were the lower one, then mirrored."""
+        if not upper:
+            return self.half
+        if self.upper is None:
+            self.upper = self.layout.create_cell(self.name + "_upper")
+        return self.upper
 
     # sizing
     def plan(self, kind, gates, diffusions, width=None, span=0.0):
@@ -88,37 +97,44 @@ class CellBuilder:
         return round(self.sites * self.rules.site.width, 4)
 
     # drawing
-    def stack(self, kind, gates, diffusions, x, width=None, span=0.0):
+    def stack(self, kind, gates, diffusions, x, width=None, span=0.0, upper=False):
         plan = self.plan(kind, gates, diffusions, width, span)
         params = {"kind": kind, "gates": ",".join(gates), "diffusions": ",".join(diffusions),
                   "width": width or 0.0, "span": span}
         variant = self.layout.create_cell("MosStack", "xorkit", params)
         if variant is None:
             raise RuntimeError("the xorkit library has no MosStack")
-        self.half.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, 0))))
+        self.target(upper).insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, 0))))
         return Placed(plan, x)
 
-    def metal1(self, x0, y0, x1, y1, cell=None):
-        (cell or self.half).shapes(self.layer(layers.METAL1)).insert(_box(x0, y0, x1, y1))
+    def metal1(self, x0, y0, x1, y1, upper=False):
+        self.target(upper).shapes(self.layer(layers.METAL1)).insert(_box(x0, y0, x1, y1))
 
-    def vertical(self, x, y0, y1, width=None, cell=None):
+    def vertical(self, x, y0, y1, width=None, upper=False):
         """Metal1 strip centred on x."""
         half = (width or self.rules.metal1.width) / 2
-        self.metal1(x - half, y0, x + half, y1, cell)
+        self.metal1(x - half, y0, x + half, y1, upper)
 
-    def pin(self, net, x0, y0, x1, y1):
-        """Signal pin in the half: Metal1, Metal1.pin and a label."""
+    def horizontal(self, x0, x1, y, width=None, upper=False):
+        """Metal1 strip centred on y."""
+        half = (width or self.rules.metal1.width) / 2
+        self.metal1(x0, y - half, x1, y + half, upper)
+
+    def pin(self, net, x0, y0, x1, y1, upper=False):
+        """Signal pin in a half: Metal1, Metal1.pin and a label."""
         box = _box(x0, y0, x1, y1)
-        self.half.shapes(self.layer(layers.METAL1)).insert(box)
-        self.half.shapes(self.layer(layers.METAL1_PIN)).insert(box)
-        self.half.shapes(self.layer(layers.METAL1_TEXT)).insert(db.DText(net, db.DTrans(box.center() - db.DPoint())))
+        cell = self.target(upper)
+        cell.shapes(self.layer(layers.METAL1)).insert(box)
+        cell.shapes(self.layer(layers.METAL1_PIN)).insert(box)
+        cell.shapes(self.layer(layers.METAL1_TEXT)).insert(db.DText(net, db.DTrans(box.center() - db.DPoint())))
         self.pins.append(net)
 
-    def strap(self, x, y):
-        """Metal2 strap over the VDD rail from a Via1 at height y to its mirror."""
+    def strap(self, x, y, y_upper=None):
+        """Metal2 strap over the VDD rail from a Via1 at height y in the lower half to one at
+        y_upper (in the upper half's own drawing, default y) in the upper half."""
         rules = self.rules
         via, m2 = rules.via1.size, rules.metal2
-        top = self.frame.height - y
+        top = self.frame.height - (y if y_upper is None else y_upper)
         for centre in (y, top):
             self.top.shapes(self.layer(layers.VIA1)).insert(
                 _box(x - via / 2, centre - via / 2, x + via / 2, centre + via / 2))
@@ -135,7 +151,8 @@ class CellBuilder:
         self.top.insert(db.DCellInstArray(frame.cell_index(), db.DTrans()))
         self.top.insert(db.DCellInstArray(self.half.cell_index(), db.DTrans()))
         mirror = db.DTrans(db.DTrans.M0, db.DVector(0, self.frame.height))
-        self.top.insert(db.DCellInstArray(self.half.cell_index(), mirror))
+        upper = self.upper or self.half
+        self.top.insert(db.DCellInstArray(upper.cell_index(), mirror))
         self.top.flatten(-1, True)
         return self.top
 
@@ -152,6 +169,23 @@ class CellBuilder:
         self.layout.write(str(path), options)
         print(f"{self.name}: {self.sites} sites, {self.width:.2f} x {self.frame.height:.2f} um -> {path}")
         return path
+
+
+def schematic_fingers(builder):
+    """Fingers of each device of the cell's schematic, each finger the full frame window."""
+    from xorkit.switch import read_netlist
+
+    circuit = read_netlist(ROOT / "cells" / builder.name / f"{builder.name}.spice", builder.name)
+    windows = {"nmos": builder.frame.nmos_window, "pmos": builder.frame.pmos_window}
+    counts = {}
+    for device in circuit.devices:
+        width = device.param("w") * 1e6
+        count = int(round(device.param("ng")))
+        if abs(width - count * windows[device.kind]) > 1e-6:
+            raise ValueError(f"{builder.name}: {device.instance} has w={width:.3f}u in {count} fingers, "
+                             f"not {windows[device.kind]} um a finger")
+        counts[device.name] = count
+    return counts
 
 
 def main(build):

@@ -82,7 +82,7 @@ class StackPlan:
         self.pads = {}
         cont_left = hole_left + pad_inset + gate.contact_enclosure
         self.pads[groups[0][0]] = ("left", cont_left)
-        activ_left = cont_left + contact.size + gate.contact_activ_space
+        activ_left = cont_left + contact.size + gate.pad_activ_space
         x = activ_left
         self.activ_x = [activ_left, None]
         self.columns = []
@@ -110,7 +110,7 @@ class StackPlan:
         if first_gate - hole_left < gate_spacing - 1e-9 or activ_left - hole_left < diffusion_spacing - 1e-9:
             raise StackError("stack too close to its ring")
         if len(groups) == 2:
-            cont_left = x + gate.contact_activ_space
+            cont_left = x + gate.pad_activ_space
             self.pads[groups[1][0]] = ("right", cont_left)
             hole_right = cont_left + contact.size + gate.contact_activ_space
         else:

@@ -18,7 +18,7 @@ REQUIRED = {
              "nmos_diffusion_spacing", "pmos_gate_spacing", "pmos_diffusion_spacing",
              "ptap_psd_to_row_psd", "ntap_nwell_enclosure", "ptap_nwell_space"],
     "gate": ["length", "end_cap", "activ_space", "space", "bar_width", "contact_enclosure",
-             "contact_activ_space"],
+             "contact_activ_space", "pad_activ_space"],
     "contact": ["size", "space", "activ_enclosure", "gate_space", "psd_overlap"],
     "activ": ["space", "extension"],
     "metal1": ["width", "space", "wide_space", "endcap", "min_area", "pin_width"],

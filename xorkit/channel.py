@@ -1,0 +1,204 @@
+"""Metal2 channel between the rings of a half"""
+
+import itertools
+import math
+
+import klayout.db as db
+
+from xorkit import layers
+
+
+class ChannelError(ValueError):
+    pass
+
+
+def _box(x0, y0, x1, y1):
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def _distance(a, b):
+    dx = max(0.0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0.0, max(a[1], b[1]) - min(a[3], b[3]))
+    return math.hypot(dx, dy)
+
+
+class Channel:
+    """Joins the terminals of each net in a half by Metal1 stubs to a Metal2 track.
+
+    Stubs run vertically on Metal1 from a terminal to its net's track, where a Via1 lands them
+    on a horizontal Metal2 bar. Nets get tracks in the order that keeps every pair of Metal1
+    shapes of different nets at least M1.b apart, with the least stub length."""
+
+    def __init__(self, builder, tracks, upper=False):
+        self.builder = builder
+        self.rules = builder.rules
+        self.upper = upper
+        self.tracks = sorted(tracks)
+        self.terminals = []
+        self.fixed = []
+        self.escapes = []
+        self.taps = []
+        self.result = None
+
+    def terminal(self, net, x, y):
+        """A point at height y on an existing Metal1 shape of the net, to be stubbed to the track.
+
+        Stubs are as wide as a Via1's Metal1 pad, so that a stub, its pad and the shape it
+        leaves form no notch."""
+        via = self.rules.via1
+        self.terminals.append((net, round(x, 4), round(y, 4), via.size + 2 * via.metal1_enclosure))
+
+    def obstacle(self, net, x0, y0, x1, y1):
+        """Metal1 of a net that the stubs must keep clear of."""
+        self.fixed.append((net, _box(x0, y0, x1, y1)))
+
+    def tap(self, net, x, y0, y1, width):
+        """A vertical Metal1 strip of the net already drawn, which a track can land on."""
+        self.fixed.append((net, _box(x - width / 2, y0, x + width / 2, y1)))
+        self.taps.append((net, round(x, 4), y0, y1, width))
+
+    def stack(self, placed):
+        """Register every Metal1 shape of a placed stack as fixed."""
+        plan, size = placed.plan, self.rules.contact.size
+        for index, (net, _) in enumerate(plan.columns):
+            centre, y0, y1 = placed.column(index)
+            self.obstacle(net, centre - size / 2, y0, centre + size / 2, y1)
+        for net in plan.pads:
+            x0, y0, x1, y1 = placed.pad(net)
+            grow = (self.rules.metal1.pin_width - size) / 2
+            self.obstacle(net, x0 - grow, y0 - self.rules.metal1.endcap, x1 + grow, y1 + self.rules.metal1.endcap)
+
+    def escape(self, net, x, top):
+        """Metal1 from the net's track up to a Via1 at height top, for a strap to the other half."""
+        self.escapes.append((net, round(x, 4), round(top, 4)))
+
+    # geometry
+    def _via_pad(self, x, y):
+        via = self.rules.via1
+        half_x = via.size / 2 + via.metal1_enclosure
+        half_y = via.size / 2 + via.metal1_endcap
+        return _box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def _landings(self, assignment):
+        """Via places of each routed net: (net, x, y), one a terminal."""
+        places = []
+        for net, x, y, width in self.terminals:
+            if net in assignment:
+                places.append((net, x, assignment[net]))
+        for net, x, *_ in self.taps:
+            if net in assignment:
+                places.append((net, x, assignment[net]))
+        for net, x, top in self.escapes:
+            places.append((net, x, assignment[net]))
+            places.append((net, x, top))
+        return places
+
+    def _vias(self, places):
+        """Keep one via of a net where two would come closer than V1.b."""
+        pitch = self.rules.via1.size + 0.22
+        kept, bridges = [], []
+        for net, x, y in sorted(places):
+            near = [k for k in kept if k[0] == net and k[2] == y and abs(k[1] - x) < pitch - 1e-6]
+            if near:
+                other = near[-1][1]
+                pad = self._via_pad(x, y)
+                bridges.append((net, _box(min(x, other) - (pad[2] - pad[0]) / 2, pad[1],
+                                          max(x, other) + (pad[2] - pad[0]) / 2, pad[3])))
+                continue
+            kept.append((net, x, y))
+        return kept, bridges
+
+    def _shapes(self, assignment):
+        shapes = []
+        for net, x, y, width in self.terminals:
+            track = assignment.get(net)
+            if track is None:
+                continue
+            shapes.append((net, _box(x - width / 2, y, x + width / 2, track)))
+        pad = self.rules.via1.size / 2 + self.rules.via1.metal1_endcap
+        for net, x, y0, y1, width in self.taps:
+            track = assignment.get(net)
+            if track is None:
+                continue
+            if track < y0 + pad:
+                shapes.append((net, _box(x - width / 2, track, x + width / 2, y0)))
+            elif track > y1 - pad:
+                shapes.append((net, _box(x - width / 2, y1, x + width / 2, track)))
+        for net, x, top in self.escapes:
+            width = self.rules.via1.size + 2 * self.rules.via1.metal1_enclosure
+            shapes.append((net, _box(x - width / 2, assignment[net], x + width / 2, top)))
+        places = self._landings(assignment)
+        shapes += [(net, self._via_pad(x, y)) for net, x, y in places]
+        _, bridges = self._vias(places)
+        return shapes + bridges
+
+    def _clear(self, shapes):
+        """Different nets keep M1.b; pieces of one net either join or keep it too."""
+        space = self.rules.metal1.space - 1e-6
+        everything = shapes + self.fixed
+        group = list(range(len(everything)))
+
+        def root(i):
+            while group[i] != i:
+                group[i] = group[group[i]]
+                i = group[i]
+            return i
+
+        near = []
+        for i, j in itertools.combinations(range(len(everything)), 2):
+            (net_a, a), (net_b, b) = everything[i], everything[j]
+            gap = _distance(a, b)
+            if gap >= space:
+                continue
+            if net_a != net_b:
+                return False
+            if gap == 0:
+                group[root(i)] = root(j)
+            else:
+                near.append((i, j))
+        return all(root(i) == root(j) for i, j in near)
+
+    def nets(self):
+        counts = {}
+        for net, *_ in self.terminals + self.escapes + self.taps:
+            counts[net] = counts.get(net, 0) + 1
+        return sorted(net for net, count in counts.items() if count >= 2)
+
+    def route(self):
+        nets = self.nets()
+        if len(nets) > len(self.tracks):
+            raise ChannelError(f"{len(nets)} nets for {len(self.tracks)} tracks")
+        best = None
+        for order in itertools.permutations(self.tracks, len(nets)):
+            assignment = dict(zip(nets, order))
+            shapes = self._shapes(assignment)
+            length = sum(abs(box[3] - box[1]) for _, box in shapes)
+            if best is not None and length >= best[0]:
+                continue
+            if self._clear(shapes):
+                best = (length, assignment, shapes)
+        if best is None:
+            raise ChannelError(f"no track order keeps nets {nets} apart")
+        self.result = best[1]
+        self._draw(best[1], best[2])
+        return best[1]
+
+    def _draw(self, assignment, shapes):
+        builder, target = self.builder, self.builder.target(self.upper)
+        metal1 = builder.layer(layers.METAL1)
+        via1 = builder.layer(layers.VIA1)
+        metal2 = builder.layer(layers.METAL2)
+        for _, box in shapes:
+            target.shapes(metal1).insert(db.DBox(*box))
+        via = self.rules.via1.size
+        m2 = self.rules.metal2
+        kept, _ = self._vias(self._landings(assignment))
+        for net, x, y in kept:
+            if any(e[0] == net and e[1] == x and e[2] == y for e in self.escapes):
+                continue
+            target.shapes(via1).insert(db.DBox(x - via / 2, y - via / 2, x + via / 2, y + via / 2))
+        for net, track in assignment.items():
+            xs = [x for n, x, y in kept if n == net and y == track]
+            reach = via / 2 + m2.endcap
+            half = max(m2.width, via + 2 * m2.enclosure) / 2
+            target.shapes(metal2).insert(db.DBox(min(xs) - reach, track - half, max(xs) + reach, track + half))
