@@ -17,23 +17,23 @@ def test_facing_stubs_put_the_lower_net_on_the_lower_track():
     for order in (("N", "P"), ("P", "N")):
         route = channel()
         for net in order:
-            route.terminal(net, 2.0 if net == "P" else 0.5, 2.0 if net == "P" else 0.8)
-        route.terminal("N", 1.0, 0.8)
-        route.terminal("P", 1.0, 2.0)
+            route.terminal(net, 2.0 if net == "P" else 0.5, 2.0 if net == "P" else 0.8, -1 if net == "P" else 1)
+        route.terminal("N", 1.0, 0.8, 1)
+        route.terminal("P", 1.0, 2.0, -1)
         assert route.route() == {"N": 1.0, "P": 1.5}
 
 
 def test_shorter_stubs_win_among_clear_orders():
     route = channel([1.0, 1.5, 2.0])
-    route.terminal("N", 0.5, 0.8)
-    route.terminal("N", 2.0, 0.8)
+    route.terminal("N", 0.5, 0.8, 1)
+    route.terminal("N", 2.0, 0.8, 1)
     assert route.route() == {"N": 1.0}
 
 
 def test_too_many_nets_fail():
     route = channel([1.0])
     for net, x in (("N", 0.5), ("N", 1.5), ("P", 3.0), ("P", 4.0)):
-        route.terminal(net, x, 0.8)
+        route.terminal(net, x, 0.8, 1)
     with pytest.raises(ChannelError, match="2 nets for 1 tracks"):
         route.route()
 
@@ -41,21 +41,53 @@ def test_too_many_nets_fail():
 def test_no_clear_order_fails():
     # each net rises at the x where the other falls, so no order clears both
     route = channel()
-    route.terminal("N", 1.0, 0.8)
-    route.terminal("P", 1.0, 2.0)
-    route.terminal("P", 3.0, 0.8)
-    route.terminal("N", 3.0, 2.0)
+    route.terminal("N", 1.0, 0.8, 1)
+    route.terminal("P", 1.0, 2.0, -1)
+    route.terminal("P", 3.0, 0.8, 1)
+    route.terminal("N", 3.0, 2.0, -1)
     with pytest.raises(ChannelError, match="no track order"):
         route.route()
 
 
 def test_close_vias_of_one_net_merge():
     route = channel([1.0])
-    route.terminal("N", 1.0, 0.8)
-    route.terminal("N", 1.2, 2.0)
+    route.terminal("N", 1.0, 0.8, 1)
+    route.terminal("N", 1.2, 2.0, -1)
     route.route()
     cell = route.builder.half
     vias = list(cell.shapes(route.builder.layer(layers.VIA1)).each())
     assert len(vias) == 1
     metal1 = db.Region(cell.shapes(route.builder.layer(layers.METAL1))).merged()
     assert metal1.count() == 1
+
+
+def test_a_stub_never_turns_back_through_its_terminal():
+    # a falling terminal at 1.6 can take 1.0 but not 1.5, which is within a via pad of it
+    route = channel()
+    route.terminal("P", 1.0, 1.6, -1)
+    route.terminal("P", 2.0, 1.6, -1)
+    assert route.route() == {"P": 1.0}
+    route = channel([1.5])
+    route.terminal("P", 1.0, 1.6, -1)
+    route.terminal("P", 2.0, 1.6, -1)
+    with pytest.raises(ChannelError, match="the way they face"):
+        route.route()
+
+
+def test_tracks_keep_clear_of_other_straps():
+    # a strap of Q rises from a via at 2.0; P's track must pass Mn.b below its bottom at 1.855,
+    # which 1.2 does and 1.65 (top 1.75) does not
+    for tracks in ([1.2, 1.65], [1.65, 1.2]):
+        expected = {"P": 1.2, "Q": 1.65}
+        route = channel(tracks)
+        route.terminal("P", 0.5, 0.8, 1)
+        route.terminal("P", 2.5, 0.8, 1)
+        route.terminal("Q", 1.5, 0.8, 1)
+        route.escape("Q", 1.5, 2.0)
+        assert route.route() == expected
+
+
+def test_tracks_closer_than_the_metal2_pitch_fail():
+    with pytest.raises(ChannelError, match="closer than the Metal2 pitch"):
+        channel([1.0, 1.415])
+    assert channel([1.0, 1.42]).tracks == [1.0, 1.42]

@@ -22,7 +22,7 @@ REQUIRED = {
     "contact": ["size", "space", "activ_enclosure", "gate_space", "psd_overlap"],
     "activ": ["space", "extension"],
     "metal1": ["width", "space", "wide_space", "endcap", "min_area", "pin_width"],
-    "via1": ["size", "metal1_enclosure", "metal1_endcap"],
+    "via1": ["size", "space", "metal1_enclosure", "metal1_endcap"],
     "metal2": ["width", "space", "enclosure", "endcap", "min_area", "edge_setback"],
     "nwell": ["edge", "overhang"],
     "psd": ["row_band_edge", "min_area", "strip_half_height"],

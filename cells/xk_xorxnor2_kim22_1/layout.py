@@ -85,15 +85,15 @@ def build():
     for index, (net, _) in enumerate(s1.plan.columns):
         if net in ("AN", "X"):
             centre, _, top = s1.column(index)
-            lower.terminal(net, centre, top)
+            lower.terminal(net, centre, top, 1)
     for placed in (s2, s3):
         for index, (net, _) in enumerate(placed.plan.columns):
             if net != "VDD":
                 centre, bottom, _ = placed.column(index)
-                lower.terminal(net, centre, bottom)
+                lower.terminal(net, centre, bottom, -1)
     for placed, net in ((s2, "B"), (s3, "A")):
         pad = placed.pad(net)
-        lower.terminal(net, (pad[0] + pad[2]) / 2, pad[1] - m1.endcap)
+        lower.terminal(net, (pad[0] + pad[2]) / 2, pad[1] - m1.endcap, -1)
     for net in ("AN", "X"):
         lower.escape(net, escapes[net], escape_top)
     lower.route()
@@ -117,13 +117,13 @@ def build():
         for index, (net, _) in enumerate(placed.plan.columns):
             if net != "VSS":
                 centre, _, top = placed.column(index)
-                upper.terminal(net, centre, top)
+                upper.terminal(net, centre, top, 1)
     for index, (net, _) in enumerate(s6.plan.columns):
         if net != "VDD":
             centre, bottom, _ = s6.column(index)
-            upper.terminal(net, centre, bottom)
+            upper.terminal(net, centre, bottom, -1)
     an_pad = s5.pad("AN")
-    upper.terminal("AN", (an_pad[0] + an_pad[2]) / 2, an_pad[3] + m1.endcap)
+    upper.terminal("AN", (an_pad[0] + an_pad[2]) / 2, an_pad[3] + m1.endcap, 1)
     for net in ("B", "AN", "X"):
         upper.escape(net, escapes[net], escape_top)
     upper.route()

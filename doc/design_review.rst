@@ -1,0 +1,163 @@
+Design review
+=============
+
+This table keeps the faults found in reviews of the xorkit plan and in the project's own
+runs, with the fix and the test or run that covers each. The first review of the plan
+gave R1 to R15. Rows that name a step not built yet have a row of their own in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The first frame budget (NMOS Activ 0.36 to 1.00 um, ptap leg 1.21 to 1.51 um, PMOS
+       2.50 to 3.42 um, side legs 0.11 um in) broke Gat.d, pSD.i, pSD.j and pSD.a alone,
+       and pSD.b beside sg13g2_inv_1 and sg13g2_dfrbp_1, because pSD.c1 had been used
+       where pSD.c, pSD.i and pSD.j govern and the gate end cap had no room.
+     - serious
+     - The frame of the rule table: NMOS Activ 0.48 to 0.79 um, ptap top leg 1.12 to
+       1.42 um, PMOS 2.62 to 3.30 um, side legs 0.19 um in, no pSD at the side edges, gate
+       contacts inside the rings.
+     - signoff drc and abutment on every cell, with sg13g2_fill_1, sg13g2_fill_2,
+       sg13g2_dfrbp_1 and sg13g2_buf_2 in library.abuts (CI run of the ring-check
+       commit, see doc/runtime.rst); the routed block once it is built.
+   * - R2
+     - Four fingers each way gave an X4 inverter only 1.5 to 2.2 um NMOS and 2.6 to
+       3.4 um PMOS, and the 8T cell's series XOR pull-down was slower than sg13g2_inv_1.
+     - serious
+     - Drive is defined by path strength; finger counts are derived from the rule table;
+       series devices are sized up or the weaker drive is stated.
+     - tests/test_cells.py checks xk_inv_4's derived fingers (10 NMOS, 3.10 um; 8 PMOS,
+       5.44 um) against X4 and its schematic. The drive comparison with sg13g2_inv_1 from
+       the Liberty comes with the characteriser.
+   * - R3
+     - The block used ADDITIONAL_LIBS, which the ihp-sg13g2 platform never adds to its
+       Liberty list, so synthesis stopped at the first xorkit cell.
+     - serious
+     - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS.
+     - Not built yet: the demonstrator block step (pending ``todo:block:prbs_parity``).
+   * - R4
+     - filler_placement places no double-height filler, and synthesis removes cells with
+       no output, so a block could not use every row cell.
+     - serious
+     - xk_fill_1 and xk_decap_4 instantiated with (* keep *) and set_dont_touch; kit fill
+       cells only in FILL_CELLS.
+     - Not built yet: signoff routed on the block step.
+   * - R5
+     - sg13g2_dfrbp_1 resets to 0 and XOR feedback of zeros stays zero, so the PRBS7
+       never ran.
+     - serious
+     - XNOR feedback from XN, whose lock-up state (all ones) reset never loads.
+     - Not built yet: the gate-level PRBS test of the block step.
+   * - R6
+     - FO4 energy depended on the unstated side-input state of the load copies, and the
+       integral of v times i at a pin missed the driver's own losses.
+     - serious
+     - Drivers on their own supply; the cell's energy is its VDD energy plus the drivers'
+       extra energy; loads at their heaviest state, both states reported; VDD times the
+       rising-edge input charge as a second method.
+     - Not built yet: the fo4 bench step.
+   * - R7
+     - A shaping copy of the cell fed a 99 ps edge where a real driver gave 869 ps, so
+       the ranking rested on the driver.
+     - serious
+     - Every input driven by one kit sg13g2_buf_2; delay reported from the pin and from
+       the buffer's input.
+     - Not built yet: the fo4 bench step.
+   * - R8
+     - The toggle bench judged the whole run, where the DC start crossed both levels,
+       and reported a cell that never switched as 0.1 GHz.
+     - serious
+     - Bounds tested first and reported as such; only the last two of at least eight
+       periods judged.
+     - Not built yet: the toggle search and its tests.
+   * - R9
+     - 49 parallel copies in one deck took 26 to 38 s an edge, which put
+       characterisation at 25 to 35 min on 2 cores.
+     - serious
+     - One process per arc stepping through its 49 points, each with its own stop time
+       and time step.
+     - Not built yet: the characteriser step and its runtime in doc/runtime.rst.
+   * - R10
+     - The toggle bench ran twice (study and signoff) and pushed CI past 60 minutes.
+     - serious
+     - ``make study`` reads signoff's values; 8 log steps; toggle rows at the typical
+       corner.
+     - Not built yet: the bench step.
+   * - R11
+     - A fault build that characterises fails on a degraded cell, which signoff counts as
+       no catch.
+     - serious
+     - A fault's build remakes layouts only. The ring-gap fault builds with ``make cells``.
+     - signoff faults (ring_gap caught); the circuit faults come with the study benches.
+   * - R12
+     - A failing cell stopped ``make`` before signoff ran.
+     - serious
+     - .ci/run runs ``make -k`` and then ``make test``, so signoff always runs and the
+       pending list decides; extraction and characterisation run a cell at a time.
+     - .ci/run in CI.
+   * - R13
+     - A pending row under the configuration's name for a cell not built yet ended the run
+       as SIGNOFF ERROR.
+     - serious
+     - Items not built yet are keyed ``todo:`` and ``next:``.
+     - signoff run in CI ends SIGNOFF OPEN with those rows.
+   * - R14
+     - The first steps carried several sessions' worth of work each.
+     - serious
+     - Steps split to one deliverable each; ``signoff run --only`` while working.
+     - The order of work; no test.
+   * - R15
+     - At DC the degraded nodes of the P3/N3 fault creep towards the rails, so a DC swing
+       check barely catches it.
+     - minor
+     - The swing row is judged 2 ns after each edge; DC is a second figure.
+     - Not built yet: the swing bench and the P3/N3 fault.
+   * - X1
+     - A one-site xk_fill_1 with a taller strip pSD (y = -0.205 to 0.205 um) met pSD.k
+       but came 0.275 um from the NMOS gates of the cell in the next row across the shared
+       VSS rail (pSD.j), and left a 0.09 um notch beside the pSD of a neighbour's ptap ring
+       (pSD.b). Found by signoff drc and abutment.
+     - serious
+     - The strip pSD keeps the kit's height and reaches 0.11 um past each side edge
+       (0.70 by 0.36 um, 0.252 um2).
+     - signoff drc and abutment; tests/test_cells.py checks the strip's area.
+   * - X2
+     - sg13g2_buf_2's PMOS-band pSD reaches 0.16 um past its right edge. With a one-site
+       xk_fill_1 between it and sg13g2_dfrbp_1, the two bands were 0.24 um apart (pSD.b,
+       found by the sg13g2_maximal deck in signoff abutment).
+     - serious
+     - xk_fill_1 carries the kit's PMOS-band pSD across itself, as sg13g2_fill_1 does.
+     - signoff abutment with sg13g2_buf_2 and sg13g2_dfrbp_1 in library.abuts.
+   * - X3
+     - A signal used in both halves cannot cross the centre VDD rail: Metal1 is blocked by
+       the rail and poly by the ntap strip under it, so xk_inv_4's A and Y would be two
+       nets each (second review, case 1).
+     - serious
+     - Each such signal is joined by a vertical Metal2 strap over the rail with a Via1 at
+       each end; the LEF shows the strap as a Metal2 obstruction and each half's Metal1
+       piece as a pin shape.
+     - signoff lvs on xk_inv_4 (2 devices and 4 ports match); tests/test_cells.py counts
+       the Metal2 access points of each pin clear of the straps.
+   * - X4
+     - The XN output of the dual-output cells is driven from the X node, so its delay
+       depends on the load on X, which a two-axis table leaves out (second review,
+       case 2).
+     - serious
+     - To be fixed in the characteriser of the dual-output cells: the X load is carried
+       into the XN timing and checked at unequal loads.
+     - Not built yet (pending ``todo:review:xn_load``).
+   * - X5
+     - A pass-driven output loads the input pin's driver, which OpenSTA does not see, so a
+       cascade of pass stages is slower than the sum of Liberty delays (second review,
+       case 3).
+     - serious
+     - To be fixed with the pass-transistor cells: max_capacitance on pass-driven outputs,
+       input capacitance measured under that load, and a whole-tree bench against OpenSTA.
+     - Not built yet (pending ``todo:review:pass_driver_load``).
