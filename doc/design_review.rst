@@ -161,3 +161,36 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - To be fixed with the pass-transistor cells: max_capacitance on pass-driven outputs,
        input capacitance measured under that load, and a whole-tree bench against OpenSTA.
      - Not built yet (pending ``todo:review:pass_driver_load``).
+   * - X6
+     - A Metal2 strap over a cell's VDD rail lies under a VDD TopMetal1 stripe of the
+       platform's power grid, whose via stack puts a 1.84 by 0.29 um Metal2 pad on the
+       rail: the strap is shorted to VDD. A trial placement of 40 xk_inv_4 among
+       sg13g2_buf_2 shorted 2 of them. Neither the router nor the kit's DRC sees it;
+       block LVS does. Found by the review of the Metal2 straps, with OpenROAD's power
+       grid and the kit's KLayout LVS.
+     - serious
+     - The demonstrator block must keep xorkit cells out of a band of at least 1.13 um on
+       each side of every VDD stripe over double-height rows (placement blockages), or
+       drop the stack vias that meet a strap. 1.23 um bands gave no short in the same
+       trial.
+     - Not built yet (pending ``todo:block:strap_pdn``); signoff routed does the block's
+       LVS.
+   * - X7
+     - The kit's Magic reader joins Via1 cuts that are exactly V1.b (0.22 um) apart into
+       one cut, so two tracks 0.41 um apart in xk_xor2_1 shorted DN1 to X in the
+       extracted netlist while the GDS was correct, and extraction hung. Found by signoff
+       lvs.
+     - serious
+     - The rule table asks 0.23 um between Via1 cuts (V1.b plus one grid step), and the
+       channel's tracks are at least 0.42 um apart.
+     - signoff lvs on xk_xor2_1; tests/test_channel.py checks the track pitch.
+   * - X8
+     - In the 0.31 um NMOS window a contacted column leaves no room for Metal1 below the
+       devices, so the two signal nets of a multi-finger device (N2 of the section III
+       cell, the series pairs of xk_xor2_1) cannot both be wired on Metal1: their columns
+       interleave.
+     - serious
+     - Each half routes on a Metal2 channel between the rings (Metal1 stubs to horizontal
+       Metal2 tracks); the LEF shows all Metal2 as obstruction.
+     - signoff drc, lvs and lef on both XOR cells; tests/test_channel.py; the routed
+       block will show whether the obstructions leave the router enough Metal2.

@@ -48,5 +48,65 @@ cases. In fF the section III cell carries the smallest load (13.03 fF against 16
 19.23 fF), which agrees with the paper's ranking. The figures depend on the drawn widths,
 so a cell sized up for X1 drive, such as the 1.55 um N1 of the section III cell, shifts
 them. Note that AN also carries the diffusion of N2 in the section III cell and of P2
-in the Kumar-Nath cell, which a gate count leaves out. The extracted node capacitance
-comes with the critical_path bench, which is still on the pending list.
+in the Kumar-Nath cell, which a gate count leaves out.
+
+Gate load against extracted wiring
+----------------------------------
+
+The layout of the section III cell adds wiring to every node on its critical path. The
+table below puts the gate load of each node, counted from the schematic as above, beside
+the capacitance of the capacitors on that node in the netlist that ``signoff extract``
+writes (build/extracted/xk_xorxnor2_kim22_1.spice, Magic's wiring capacitance to every
+other net). It was made on commit 06139d5 with::
+
+    signoff extract signoff/xorkit.toml xk_xorxnor2_kim22_1
+    python -m xorkit.critical_path \
+        --extracted build/extracted/xk_xorxnor2_kim22_1.spice \
+        cells/xk_xorxnor2_kim22_1/xk_xorxnor2_kim22_1.spice
+
+===================  ====  =====  =======  ===================
+Cell                 Node  Gates  Gate fF  Extracted wiring fF
+===================  ====  =====  =======  ===================
+xk_xorxnor2_kim22_1  A     P1 N1  6.20     3.84
+xk_xorxnor2_kim22_1  AN    N3     1.86     7.30
+xk_xorxnor2_kim22_1  X     P4 N4  4.96     8.90
+===================  ====  =====  =======  ===================
+
+On AN and X the wiring outweighs the gates, by 3.9 and 1.8 times. Both nets run from the
+lower half of the cell to the upper one over Metal2 straps, and X also joins three
+devices on a Metal2 track, while the gate count assumes that the load is only the gates.
+The diffusion and the Metal2 straps make the routed cell's critical path heavier than
+the paper's count suggests, which the benches will measure. This comparison is reported
+and not gated.
+
+Area
+----
+
+Every xorkit cell is 7.56 um tall, two kit rows, and closes each MOS stack in a tap ring.
+The table gives each cell's ``area_um2`` from the signoff run of commit 06139d5 beside
+the kit's sg13g2_xor2_1 and sg13g2_xnor2_1 (14.5152 um2 each, from the kit's LEF) and
+their sum, which gives the same two outputs as xk_xorxnor2_kim22_1. The last column is
+the share of the cell that the tap rings take together with their clearances, that is
+the tap Activ with its holes filled, less the bounding box of each device stack, over
+the cell area. It was made with
+``python -m xorkit.area xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1``.
+
+==============================  ==========  ======================  ====================
+Cell                            Area (um2)  Against the kit's pair  Rings and clearances
+==============================  ==========  ======================  ====================
+xk_fill_1                       3.6288      0.12                    8%
+xk_inv_4                        36.2880     1.25                    48%
+xk_xorxnor2_kim22_1             61.6896     2.12                    32%
+xk_xor2_1                       87.0912     3.00                    34%
+sg13g2_xor2_1                   14.5152     0.50                    none
+sg13g2_xnor2_1                  14.5152     0.50                    none
+sg13g2_xor2_1 + sg13g2_xnor2_1  29.0304     1.00                    none
+==============================  ==========  ======================  ====================
+
+
+The X1 sizing dominates the XOR cells. Where an output falls through two NMOS devices in
+series, each needs five 0.31 um fingers, so xk_xorxnor2_kim22_1 needs 17 sites and
+xk_xor2_1, with two such pull-down branches and two pull-up branches of four 0.68 um
+fingers a device, needs 24. The ringed frame fits one 0.31 um NMOS finger a device row,
+and a signal that is used in both halves of a cell crosses the VDD rail on a Metal2
+strap.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from xorkit import ROOT
+from xorkit import ROOT, critical_path
 from xorkit.critical_path import COX_FF_PER_UM2, PAPER_TABLE, CriticalPathError, count_loads, longest_path
 from xorkit.switch import MissingNodeError, read_netlist
 
@@ -93,3 +93,24 @@ def test_study_table_matches_command():
     assert run.returncode == 0, run.stderr
     study = (ROOT / "doc" / "study.rst").read_text()
     assert run.stdout.strip() in study, "doc/study.rst does not hold the table that xorkit.critical_path prints"
+
+
+def test_extracted_capacitance_sums_every_capacitor_on_a_node(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y VDD VSS\n"
+                       "X0 Y A VSS VSS sg13_lv_nmos w=0.31u l=0.13u\n"
+                       "Cw0 A VDD 1.5e-15\nCw1 VSS a 0.25f\nCw2 Y VDD 4e-15\n.ends cell\n")
+    assert critical_path.extracted_capacitance(netlist, "A") == pytest.approx(1.75)
+    assert critical_path.extracted_capacitance(netlist, "Y") == pytest.approx(4.0)
+
+
+def test_extracted_capacitance_fails_on_missing_input(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y VDD VSS\nCw0 A VDD 1f\nCw1 A Y\n.ends cell\n")
+    with pytest.raises(critical_path.CriticalPathError, match="capacitor without a value"):
+        critical_path.extracted_capacitance(netlist, "A")
+    netlist.write_text(".subckt cell A Y VDD VSS\nCw0 A VDD 1f\n.ends cell\n")
+    with pytest.raises(critical_path.CriticalPathError, match="no net Z"):
+        critical_path.extracted_capacitance(netlist, "Z")
+    with pytest.raises(critical_path.CriticalPathError, match="no extracted netlist"):
+        critical_path.extracted_capacitance(tmp_path / "none.spice", "A")

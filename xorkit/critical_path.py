@@ -215,13 +215,59 @@ HEADERS = ["Cell", "Path", "Gates on internal nodes", "Internal", "Internal fF",
            "With first stage", "With first stage fF", "Table 1"]
 
 
-def format_rst(rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(HEADERS, *rows)]
+def format_rst(rows, headers=None):
+    headers = headers or HEADERS
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(header.ljust(width) for header, width in zip(HEADERS, widths)), rule]
+    lines = [rule, "  ".join(header.ljust(width) for header, width in zip(headers, widths)), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
     lines.append(rule)
     return "\n".join(line.rstrip() for line in lines)
+
+
+def extracted_capacitance(path, node):
+    """Sum of the capacitors on a node of an extracted netlist, in fF (names compared
+    without case, since extraction writes internal nets in lower case)."""
+    from pathlib import Path
+
+    from xorkit.switch import _logical_lines, parse_value
+
+    path = Path(path)
+    if not path.is_file():
+        raise CriticalPathError(f"{path}: no extracted netlist")
+    total, seen = 0.0, False
+    key = node.lower()
+    for number, line in _logical_lines(path.read_text(), str(path)):
+        fields = line.split()
+        if not fields or fields[0][0].upper() != "C" or fields[0].startswith("."):
+            if any(field.lower() == key for field in fields[1:5]):
+                seen = True
+            continue
+        if len(fields) < 4:
+            raise CriticalPathError(f"{path}:{number}: capacitor without a value: {line!r}")
+        if key in (fields[1].lower(), fields[2].lower()):
+            try:
+                total += parse_value(fields[3]) * 1e15
+            except ValueError as error:
+                raise CriticalPathError(f"{path}:{number}: {error}") from error
+            seen = True
+    if not seen:
+        raise CriticalPathError(f"{path}: no net {node}")
+    return total
+
+
+NODE_HEADERS = ["Cell", "Node", "Gates", "Gate fF", "Extracted wiring fF"]
+
+
+def node_rows(load, extracted):
+    """Gate load and extracted wiring capacitance of each node of the path but the last."""
+    rows = []
+    nodes = [(load.path[0], load.input_stage)] + list(load.internal)
+    for node, devices in nodes:
+        rows.append([load.cell, node, " ".join(device.name for device in devices),
+                     f"{sum(gate_capacitance(device) for device in devices):.2f}",
+                     f"{extracted_capacitance(extracted, node):.2f}"])
+    return rows
 
 
 def main(argv=None):
@@ -229,9 +275,10 @@ def main(argv=None):
                                      description="Gate loads on the critical path of cell netlists")
     parser.add_argument("netlists", nargs="+")
     parser.add_argument("--path", nargs="+", help="path to count instead of the longest chain (one netlist only)")
+    parser.add_argument("--extracted", help="extracted netlist of the one cell, for its node capacitance")
     args = parser.parse_args(argv)
-    if args.path and len(args.netlists) > 1:
-        parser.error("--path needs exactly one netlist")
+    if (args.path or args.extracted) and len(args.netlists) > 1:
+        parser.error("--path and --extracted need exactly one netlist")
 
     loads = []
     try:
@@ -242,6 +289,13 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(f"Cox {COX_FF_PER_UM2['nmos']:.2f} fF/um2 (NMOS), {COX_FF_PER_UM2['pmos']:.2f} fF/um2 (PMOS)", file=sys.stderr)
+    if args.extracted:
+        try:
+            print(format_rst(node_rows(loads[0], args.extracted), NODE_HEADERS))
+        except SwitchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        return 0
     print(format_rst(table_rows(loads)))
     return 0
 

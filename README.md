@@ -42,6 +42,8 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | --- | --- | --- | --- | --- |
 | xk_fill_1 | none | 1 | 3.6288 | drawn checks pass |
 | xk_inv_4 | Y = !A, X4 | 10 | 36.288 | drawn checks pass |
+| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 17 | 61.6896 | drawn checks pass |
+| xk_xor2_1 | X = A ^ B, X1 | 24 | 87.0912 | drawn checks pass |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
@@ -74,9 +76,19 @@ PCells `MosStack` and `DoubleFrame` in `xorkit/pcells.py` are PCellDeclarationHe
 classes of the KLayout library "xorkit"; they read only the rule table.
 
 A signal that is used in both halves cannot cross the VDD rail on Metal1 or poly, so the
-halves are joined by a short vertical Metal2 strap over the rail. The LEF shows the strap
-as an obstruction, and each half's Metal1 piece of the signal is a pin shape. The two VSS
-rails of a cell are separate pieces, joined by the level above (`joined = ["VSS"]`).
+halves are joined by a short vertical Metal2 strap over the rail. The NMOS window holds
+one row of contacts and leaves no room for Metal1 below the devices, so a multi-finger
+device between two signals cannot be wired on Metal1 alone. Each half of the XOR cells
+therefore has a channel (`xorkit/channel.py`): Metal1 stubs run from the diffusion
+columns and gate contacts to horizontal Metal2 tracks between the rings, and the track
+order is chosen so that every pair of Metal1 pieces keeps M1.b. The LEF shows all Metal2
+as obstruction, and each Metal1 piece of a signal that carries Metal1.pin is a pin shape.
+The two VSS rails of a cell are separate pieces, joined by the level above
+(`joined = ["VSS"]`).
+
+Because every strap crosses the VDD rail on Metal2, a block that drops power-grid via
+stacks onto the VDD rails of xorkit rows must keep them off the straps (see the design
+review, X6).
 
 xk_fill_1 draws its strip pSD 0.11 um past each side edge, because a one-site strip of the
 kit's size is under pSD.k and a taller strip would come within pSD.j of the next row's
@@ -103,7 +115,10 @@ to copy the new LEF over the committed one; signoff's rebuilt check compares the
 | Command | What it does |
 | --- | --- |
 | `make ringcheck` | `python -m xorkit.ring_check` on every built cell: each NMOS gate lies in a hole of a closed ptap ring and each PMOS gate in a hole of a closed ntap ring, and each ring is contacted and tied through Metal1 to its rail |
-| `make pytest` | the tests of the rule table, the PCells, the LEF writer and the ring check |
+| `make pytest` | the tests of the rule table, the PCells, the channel, the LEF writer, the ring check, the switch-level model and the load counts |
+| `python -m xorkit.switch CELL.spice` | switch-level states of a netlist for every input vector |
+| `python -m xorkit.critical_path CELL.spice ...` | gate loads on the critical path, and with `--extracted` the extracted wiring on each node |
+| `python -m xorkit.area CELL ...` | the area table of doc/study.rst from signoff's report |
 
 The ring check prints each ring it found and a PASS or FAIL line per cell, and exits
 non-zero on any failure. xk_fill_1 has no devices and is named with `--no-devices`.
