@@ -148,7 +148,9 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
    * - X4
      - The XN output of the dual-output cells is driven from the X node, so its delay
        depends on the load on X, which a two-axis table leaves out (second review,
-       case 2).
+       case 2). benches/review/xn_load.sp on the xk_xorxnor2_kim22_1 schematic at mos_tt,
+       1 fF on XN, A rising with B low: A to XN took 47 ps with 1 fF on X and 786 ps
+       with 300 fF on X.
      - serious
      - To be fixed in the characteriser of the dual-output cells: the X load is carried
        into the XN timing and checked at unequal loads.
@@ -156,7 +158,11 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
    * - X5
      - A pass-driven output loads the input pin's driver, which OpenSTA does not see, so a
        cascade of pass stages is slower than the sum of Liberty delays (second review,
-       case 3).
+       case 3). benches/review/pass_driver.sp, xk_xor2tg_1 schematic at mos_tt with B low
+       and 100 fF on X, A driven by sg13g2_buf_1: the buffer's input to X took 633 ps,
+       against 307 ps for the buffer's own delay (58 ps) plus the cell's delay from a
+       stiff ramp (250 ps). The buffer's output slew grew from 72 ps (1 fF on X) to
+       313 ps.
      - serious
      - To be fixed with the pass-transistor cells: max_capacitance on pass-driven outputs,
        input capacitance measured under that load, and a whole-tree bench against OpenSTA.

@@ -132,6 +132,22 @@ listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
 | --- | --- | --- |
 | a 5 nm gap in the top leg of every ptap ring | tests/faults/ring_gap.patch | `make ringcheck`, with "lies in no closed ptap ring" |
 
+## Limits of the parts not built yet
+
+The characteriser and the demonstrator block must follow three rules that reviews of the
+plan found, each with its row in `signoff/pending` until it is built:
+
+- The XN output of a dual-output cell is driven from its X node, so XN's timing must
+  carry the load on X and be checked at unequal loads (design review X4).
+- A pass-driven output loads the driver of its input pin. Such outputs get a
+  max_capacitance, input capacitance is measured under that load, and one whole parity
+  tree path is simulated against OpenSTA (design review X5).
+- The block keeps xorkit cells away from the via stacks of the VDD power stripes, because
+  the Metal2 straps cross the VDD rail (design review X6).
+
+The probes for the first two are SPICE decks in `benches/review/`. Run one from a folder
+that holds the kit's `.spiceinit`, with `PDK=ihp-sg13g2`.
+
 ## Working on a cell
 
 Run `signoff run signoff/xorkit.toml --only drc,lvs` while you work, and the whole run
