@@ -145,8 +145,9 @@ plan found, each with its row in `signoff/pending` until it is built:
 - The block keeps xorkit cells away from the via stacks of the VDD power stripes, because
   the Metal2 straps cross the VDD rail (design review X6).
 
-The probes for the first two are SPICE decks in `benches/review/`. Run one from a folder
-that holds the kit's `.spiceinit`, with `PDK=ihp-sg13g2`.
+The probes for the first two are SPICE decks in `benches/review/`. To run one, copy the
+kit's `libs.tech/ngspice/.spiceinit` into that folder and run `ngspice -b DECK` there with
+`PDK=ihp-sg13g2`.
 
 ## Working on a cell
 
