@@ -25,8 +25,10 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        1.42 um, PMOS 2.62 to 3.30 um, side legs 0.19 um in, no pSD at the side edges, gate
        contacts inside the rings.
      - signoff drc and abutment on every cell, with sg13g2_fill_1, sg13g2_fill_2,
-       sg13g2_dfrbp_1 and sg13g2_buf_2 in library.abuts (CI run of the ring-check
-       commit, see doc/runtime.rst); the routed block once it is built.
+       sg13g2_dfrbp_1 and sg13g2_buf_2 in library.abuts: in the CI run of commit 06139d5
+       (doc/runtime.rst) drc passed 4 of 4 cells and abutment was clean for xk_fill_1,
+       xk_inv_4, xk_xorxnor2_kim22_1 and xk_xor2_1 with those kit cells; the routed block
+       once it is built.
    * - R2
      - Four fingers each way gave an X4 inverter only 1.5 to 2.2 um NMOS and 2.6 to
        3.4 um PMOS, and the 8T cell's series XOR pull-down was slower than sg13g2_inv_1.
