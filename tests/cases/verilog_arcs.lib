@@ -1,0 +1,51 @@
+/* Test input for xorkit/verilog.py: two timing arcs of one cell with 2 by 2 tables. */
+library (verilog_arcs) {
+  time_unit : "1ns";
+  lu_table_template (T2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.02");
+  }
+  cell (xk_xorxnor2_kim22_1) {
+    pin (X) {
+      direction : "output";
+      timing () {
+        related_pin : "A";
+        when : "!B";
+        timing_sense : positive_unate;
+        cell_rise (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ( \
+            "0.011, 0.012", \
+            "0.021, 0.0345" \
+          );
+        }
+        cell_fall (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.013, 0.014", "0.023, 0.0567");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        when : "B";
+        timing_sense : negative_unate;
+        cell_rise (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.1, 0.1", "0.1, 0.0711");
+        }
+        cell_fall (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.2, 0.2", "0.2, 0.0822");
+        }
+      }
+    }
+    pin (XN) {
+      direction : "output";
+    }
+  }
+}
