@@ -202,3 +202,32 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        Metal2 tracks); the LEF shows all Metal2 as obstruction.
      - signoff drc, lvs and lef on both XOR cells; tests/test_channel.py; the routed
        block will show whether the obstructions leave the router enough Metal2.
+   * - X9
+     - The Metal2 channel adds more capacitance than the gates it serves. Extracted
+       wiring on the inverted-A node of xk_xorxnor2_kim22_1 is 7.30 fF against 1.59 fF of
+       gate, and 8.90 fF on X against 3.52 fF; 3.38 fF of it couples the inverted-A node
+       to X, which switch in opposite directions. At tt with 4 fF load, A to X rises in
+       164 ps with the wiring and 89 ps without it (sg13g2_xor2_1 in the same bench: 110
+       ps). Found by the review of the channel, with Magic extraction and ngspice.
+     - serious
+     - Not fixed yet: spread the tracks over the whole window, keep nets that switch
+       against each other off neighbouring tracks, and join short two-stub links on
+       Metal1. The study reports delays on the extracted netlists, so the figures will
+       show the cost until then.
+     - Pending ``todo:perf:channel_cap``; the fo4 and toggle benches will measure it.
+   * - X10
+     - Two stubs 0.42 um apart give a Metal2 track of 0.71 by 0.20 um, under Mn.d
+       (0.144 um2). The built cells were clean only because their closest stubs were
+       0.435 um apart. Found by the review of the channel on a drawn case.
+     - minor
+     - The channel lengthens every track to Mn.d.
+     - tests/test_channel.py draws two stubs 0.42 um apart and checks the track area.
+   * - X11
+     - The LEF carries no ANTENNAGATEAREA or ANTENNADIFFAREA, and all Metal2 inside a cell
+       is an obstruction, so OpenROAD's antenna check cannot see xorkit gates. The cells'
+       own ratios are small (at most 39.9 on the inverted-A node of
+       xk_xorxnor2_kim22_1, which has diffusion) and the kit deck with antenna rules is
+       clean on them. Found by the review of the channel.
+     - minor
+     - Not fixed yet: write the gate and diffusion areas of each pin into the LEF.
+     - Pending ``todo:view:lef_antenna``.

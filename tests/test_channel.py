@@ -91,3 +91,17 @@ def test_tracks_closer_than_the_metal2_pitch_fail():
     with pytest.raises(ChannelError, match="closer than the Metal2 pitch"):
         channel([1.0, 1.415])
     assert channel([1.0, 1.42]).tracks == [1.0, 1.42]
+
+
+def test_a_short_track_is_lengthened_to_the_metal2_area():
+    # vias 0.42 apart give 0.71 um of track, under Mn.d (0.144 um2 at 0.20 um)
+    route = channel([1.0])
+    route.terminal("N", 1.0, 0.8, 1)
+    route.terminal("N", 1.42, 0.8, 1)
+    route.route()
+    cell = route.builder.half
+    tracks = list(cell.shapes(route.builder.layer((10, 0))).each())
+    assert len(tracks) == 1
+    box = tracks[0].dbbox()
+    assert box.width() * box.height() >= 0.144 - 1e-9
+    assert box.width() == pytest.approx(0.72)

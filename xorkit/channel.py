@@ -212,6 +212,9 @@ class Channel:
         for net, track in assignment.items():
             xs = [x for n, x, *_ in self.terminals + self.taps + self.escapes if n == net]
             low, high = min(xs) - reach, max(xs) + reach
+            short = m2.min_area / (2 * half) - (high - low)
+            if short > 0:
+                low, high = low - rules.snap(short / 2), high + rules.snap(short / 2)
             for other, x, top in self.escapes:
                 if other == net:
                     continue
@@ -272,4 +275,10 @@ class Channel:
             xs = [x for n, x, y in kept if n == net and y == track]
             reach = via / 2 + m2.endcap
             half = max(m2.width, via + 2 * m2.enclosure) / 2
-            target.shapes(metal2).insert(db.DBox(min(xs) - reach, track - half, max(xs) + reach, track + half))
+            low, high = min(xs) - reach, max(xs) + reach
+            # lengthen a short track to Mn.d
+            short = m2.min_area / (2 * half) - (high - low)
+            if short > 0:
+                grow = self.rules.snap(short / 2)
+                low, high = low - grow, high + grow
+            target.shapes(metal2).insert(db.DBox(low, track - half, high, track + half))
