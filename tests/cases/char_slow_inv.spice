@@ -1,0 +1,6 @@
+* xk_inv_4 behind 20 kohm, which needs a longer window to settle on 0.3 pF
+.subckt xk_inv_4 A Y VDD VSS
+XP1 Z A VDD VDD sg13_lv_pmos w=5.44u l=0.13u ng=8
+XN1 Z A VSS VSS sg13_lv_nmos w=3.1u l=0.13u ng=10
+Rout Z Y 20k
+.ends xk_inv_4
