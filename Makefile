@@ -9,8 +9,10 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBS := $(CORNERS:%=build/lib/xorkit_%.lib)
 
-.PHONY: all venv cells lef views ringcheck test pytest signoff update-views clean
+.PHONY: all venv cells lef lib verilog views ringcheck test pytest signoff update-views clean
 
 all: views ringcheck
 
@@ -32,7 +34,18 @@ lef: build/lef/xorkit.lef
 build/lef/xorkit.lef: $(GDS) xorkit/lef.py | venv
 	$(PY) -m xorkit.lef $(CELLS)
 
-views: lef
+lib: $(LIBS)
+
+# one corner at a time; the characteriser runs the arcs of a corner on every core
+build/lib/xorkit_%.lib: $(GDS) build/lef/xorkit.lef xorkit/characterise.py xorkit/liberty.py | venv
+	$(PY) -m xorkit.characterise --corner $* $(CELLS)
+
+verilog: build/verilog/xorkit.v
+
+build/verilog/xorkit.v: build/lib/xorkit_typ_1p20V_25C.lib xorkit/verilog.py | venv
+	$(PY) -m xorkit.verilog $(CELLS)
+
+views: lef lib verilog
 
 ringcheck: $(GDS) | venv
 	$(PY) -m xorkit.ring_check --no-devices $(NO_DEVICE_CELLS) $(GDS)
@@ -40,6 +53,8 @@ ringcheck: $(GDS) | venv
 # copy freshly built views over the committed ones
 update-views: views
 	cp build/lef/xorkit.lef build/lef/xorkit_site.lef lef/
+	mkdir -p lib && cp $(LIBS) lib/
+	cp build/verilog/xorkit.v verilog/
 
 pytest: | venv
 	$(PY) -m pytest

@@ -11,6 +11,9 @@ def test_specify_takes_the_named_grid_point_rise_then_fall():
     assert "    if (B == 1'b0) (A +=> X) = (0.0345, 0.0567);" in lines
     assert "    if (B == 1'b1) (A -=> X) = (0.0711, 0.0822);" in lines
     assert "  assign XN = ~(A ^ B);" in lines
+    # a default arc beside split ones is ifnone; an arc with no split one stays plain
+    assert "    ifnone (A => XN) = (0.0955, 0.0966);" in lines
+    assert "    (B => XN) = (0.0977, 0.0988);" in lines
 
 
 def test_table_value_names_its_point():

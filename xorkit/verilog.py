@@ -168,14 +168,22 @@ def module(cell, library):
     if info.outputs:
         group = library.find("cell", cell)
         for output in info.outputs:
-            for timing in group.find("pin", output).each("timing"):
+            timings = group.find("pin", output).each("timing")
+            split = {t.attributes["related_pin"].strip('"') for t in timings if "when" in t.attributes}
+            for timing in timings:
                 related = timing.attributes["related_pin"].strip('"')
                 sense = timing.attributes.get("timing_sense", "non_unate")
                 rise, _, _ = table_value(timing, "cell_rise")
                 fall, _, _ = table_value(timing, "cell_fall")
                 path = f"({related} {SENSE[sense]} {output}) = ({rise:.4f}, {fall:.4f});"
                 when = timing.attributes.get("when")
-                arcs.append(f"    if ({condition(when)}) {path}" if when else f"    {path}")
+                if when:
+                    arcs.append(f"    if ({condition(when)}) {path}")
+                elif related in split:
+                    # the arc without a condition is the default of the split ones
+                    arcs.append(f"    ifnone {path}")
+                else:
+                    arcs.append(f"    {path}")
     if arcs:
         lines += ["  specify"] + arcs + ["  endspecify"]
     lines.append("endmodule")

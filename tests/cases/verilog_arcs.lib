@@ -46,6 +46,49 @@ library (verilog_arcs) {
     }
     pin (XN) {
       direction : "output";
+      timing () {
+        related_pin : "A";
+        when : "B";
+        timing_sense : positive_unate;
+        cell_rise (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.3, 0.3", "0.3, 0.0933");
+        }
+        cell_fall (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.4, 0.4", "0.4, 0.0944");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        cell_rise (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.5, 0.5", "0.5, 0.0955");
+        }
+        cell_fall (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.6, 0.6", "0.6, 0.0966");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        cell_rise (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.7, 0.7", "0.7, 0.0977");
+        }
+        cell_fall (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.8, 0.8", "0.8, 0.0988");
+        }
+      }
     }
   }
 }
