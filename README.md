@@ -32,6 +32,7 @@ the pending list in `signoff/pending`, which `make test` prints.
 | python3 (3.11 or later) with venv | the generators, the checks and pytest |
 | KLayout, Magic, Netgen | called by signoff |
 | ngspice 45 | characterisation and benches |
+| Icarus Verilog | the demonstrator block's gate-level test |
 | OpenROAD, Yosys | the demonstrator block |
 
 The Python packages (klayout, numpy, pytest) come from the registry into `.venv`.
@@ -105,10 +106,37 @@ Each generator `cells/CELL/layout.py` writes `build/gds/CELL.gds`, flattened to 
 | Layout generator | cells/CELL/layout.py | hand | yes |
 | GDS | build/gds/CELL.gds | layout.py | no |
 | LEF | lef/xorkit.lef, lef/xorkit_site.lef | xorkit/lef.py from the GDS | yes, generated |
-| Verilog | verilog/xorkit.v | hand, functional only | yes |
+| Extracted netlist | build/extracted/CELL.spice | signoff extract | no |
+| Liberty | lib/xorkit_CORNER.lib | xorkit/characterise.py on the extracted netlist | yes, generated |
+| Verilog | verilog/xorkit.v | xorkit/verilog.py from the typical Liberty | yes, generated |
 
 `make` writes views to `build/` only. After a change to a cell, run `make update-views`
-to copy the new LEF over the committed one; signoff's rebuilt check compares the two.
+to copy the new views over the committed ones; signoff's rebuilt check compares the two.
+
+## Characterisation
+
+`python -m xorkit.characterise --corner CORNER CELL ...` runs `signoff extract` for each
+cell on its own, then ngspice on `build/extracted/CELL.spice` with the kit's PSP models,
+one ngspice process for each arc in its own folder under `build/char/`, on one worker a
+core (`--jobs`). Each process steps through the 49 points of the kit's 7x7 grid (input
+slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The Liberty does not depend on the
+worker count. A run or measurement that fails stops that cell with the cell, arc and
+point named.
+
+| Corner | Process | VDD | Temperature |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | tt | 1.20 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C |
+
+Thresholds and units are the kit's: delays at 50%, slews from 20% to 80%, ns, pF and pJ.
+An XOR's arc from A to X is split by the state of B with `when`, and a default arc
+without `when` carries the slower state. Internal energy follows the kit's convention,
+the mean of the charge drawn from VDD and returned to VSS on each edge, less half the
+load's CV2. The module's docstring states the details.
+
+The Verilog models take their specify delays from the typical tables at 0.0966 ns input
+slew and 0.0234 pF load, and a split arc's default is written with `ifnone`.
 
 ## Checks of the project's own
 
