@@ -74,17 +74,16 @@ def test_a_stub_never_turns_back_through_its_terminal():
         route.route()
 
 
-def test_tracks_keep_clear_of_other_straps():
-    # a strap of Q rises from a via at 2.0; P's track must pass Mn.b below its bottom at 1.855,
-    # which 1.2 does and 1.65 (top 1.75) does not
+def test_tracks_keep_clear_of_straps():
+    # Q's strap rises from a via at (1.5, 2.0), its bottom at 1.855; Q's track runs under it,
+    # so Q cannot take 1.65 (top 1.75) and must take 1.2, though P on 1.2 would be shorter
     for tracks in ([1.2, 1.65], [1.65, 1.2]):
-        expected = {"P": 1.2, "Q": 1.65}
         route = channel(tracks)
         route.terminal("P", 0.5, 0.8, 1)
-        route.terminal("P", 2.5, 0.8, 1)
-        route.terminal("Q", 1.5, 0.8, 1)
+        route.terminal("P", 1.0, 0.8, 1)
+        route.terminal("Q", 3.0, 0.8, 1)
         route.escape("Q", 1.5, 2.0)
-        assert route.route() == expected
+        assert route.route() == {"P": 1.65, "Q": 1.2}
 
 
 def test_tracks_closer_than_the_metal2_pitch_fail():
@@ -105,3 +104,17 @@ def test_a_short_track_is_lengthened_to_the_metal2_area():
     box = tracks[0].dbbox()
     assert box.width() * box.height() >= 0.144 - 1e-9
     assert box.width() == pytest.approx(0.72)
+
+
+def test_a_track_keeps_clear_of_its_own_strap():
+    # P's own strap rises from a via at 2.0 (bottom 1.855); a track at 1.65 ends 0.105 below it
+    route = channel([1.2, 1.65])
+    route.terminal("P", 0.5, 0.8, 1)
+    route.terminal("P", 2.5, 0.8, 1)
+    route.escape("P", 1.5, 2.0)
+    assert route.route() == {"P": 1.2}
+    route = channel([1.65])
+    route.terminal("P", 0.5, 0.8, 1)
+    route.escape("P", 1.5, 2.0)
+    with pytest.raises(ChannelError, match="clear of the straps"):
+        route.route()

@@ -204,7 +204,8 @@ class Channel:
         return True
 
     def _metal2_clear(self, assignment):
-        """Tracks keep Mn.b from the straps of other nets and V1.b from their vias."""
+        """Tracks keep Mn.b from every strap, their own net's too, since the two are
+        separate pieces of Metal2."""
         rules = self.rules
         via, m2 = rules.via1.size, rules.metal2
         reach = via / 2 + m2.endcap
@@ -216,8 +217,6 @@ class Channel:
             if short > 0:
                 low, high = low - rules.snap(short / 2), high + rules.snap(short / 2)
             for other, x, top in self.escapes:
-                if other == net:
-                    continue
                 strap = (x - half, top - reach, x + half, top + 10)
                 if _distance((low, track - half, high, track + half), strap) < m2.space - 1e-6:
                     return False

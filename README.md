@@ -159,6 +159,11 @@ listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
 | Fault | Patch | Must fail |
 | --- | --- | --- |
 | a 5 nm gap in the top leg of every ptap ring | tests/faults/ring_gap.patch | `make ringcheck`, with "lies in no closed ptap ring" |
+| P3 and N3 deleted from xk_xorxnor2_kim22_1, in schematic and layout | tests/faults/p3n3_deleted.patch | signoff logic (X is degraded at AB = 00 and 01); the swing row comes with its bench |
+| the inverted-A node cut between the input inverter and N2, in schematic and layout | tests/faults/inverted_a_cut.patch | signoff logic (X stays high at AB = 11) |
+
+A circuit fault's build remakes only that cell's GDS, because a degraded cell cannot be
+characterised. LVS still matches, since both views carry the fault.
 
 ## Limits of the parts not built yet
 
