@@ -14,7 +14,7 @@ LIBS := $(CORNERS:%=build/lib/xorkit_%.lib)
 
 .PHONY: all venv cells lef lib verilog views ringcheck test pytest signoff update-views clean
 
-all: views ringcheck
+all: views ringcheck block
 
 venv: $(VENV)/.done
 
@@ -72,3 +72,5 @@ test: | venv
 
 clean:
 	rm -rf build
+
+include block/prbs_parity/block.mk

@@ -43,20 +43,23 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        Liberty list, so synthesis stopped at the first xorkit cell.
      - serious
      - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS.
-     - Not built yet: the demonstrator block step (pending ``todo:block:prbs_parity``).
+     - The block's synthesis in make: all 22 xorkit instances survive into the routed
+       netlist of block/prbs_parity.
    * - R4
      - filler_placement places no double-height filler, and synthesis removes cells with
        no output, so a block could not use every row cell.
      - serious
      - xk_fill_1 and xk_decap_4 instantiated with (* keep *) and set_dont_touch; kit fill
        cells only in FILL_CELLS.
-     - Not built yet: signoff routed on the block step.
+     - signoff routed on block/prbs_parity: every row cell used as drawn, 482 devices
+       match in LVS.
    * - R5
      - sg13g2_dfrbp_1 resets to 0 and XOR feedback of zeros stays zero, so the PRBS7
        never ran.
      - serious
      - XNOR feedback from XN, whose lock-up state (all ones) reset never loads.
-     - Not built yet: the gate-level PRBS test of the block step.
+     - tests/test_block.py runs block/prbs_parity/tb_prbs_parity.v on the routed netlist:
+       127 distinct states, period 127.
    * - R6
      - FO4 energy depended on the unstated side-input state of the load copies, and the
        integral of v times i at a pin missed the driver's own losses.
@@ -177,12 +180,15 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        block LVS does. Found by the review of the Metal2 straps, with OpenROAD's power
        grid and the kit's KLayout LVS.
      - serious
-     - The demonstrator block must keep xorkit cells out of a band of at least 1.13 um on
-       each side of every VDD stripe over double-height rows (placement blockages), or
-       drop the stack vias that meet a strap. 1.23 um bands gave no short in the same
-       trial.
-     - Not built yet (pending ``todo:block:strap_pdn``); signoff routed does the block's
-       LVS.
+     - block/prbs_parity/strap_blockages.tcl blocks placement over every VDD stripe and
+       1.23 um beside it (at least 1.13 um is needed).
+       block/prbs_parity/strap_check.py fails the block when any Metal2 outside an xorkit
+       cell comes within 0.21 um of the cell's own Metal2. Without the blockages, a trial
+       with an xk_inv_4 pinned under the stripe failed both strap_check and signoff's
+       LVS (VDD shorted to rst), while DRC passed.
+     - ``make block`` runs strap_check (nearest foreign Metal2 0.215 um); signoff routed
+       does the block's LVS; tests/test_block.py has a short, a spacing miss and a clear
+       case for strap_check.
    * - X7
      - The kit's Magic reader joins Via1 cuts that are exactly V1.b (0.22 um) apart into
        one cut, so two tracks 0.41 um apart in xk_xor2_1 shorted DN1 to X in the

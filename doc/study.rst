@@ -110,3 +110,22 @@ xk_xor2_1, with two such pull-down branches and two pull-up branches of four 0.6
 fingers a device, needs 24. The ringed frame fits one 0.31 um NMOS finger a device row,
 and a signal that is used in both halves of a cell crosses the VDD rail on a Metal2
 strap.
+
+Demonstrator block
+------------------
+
+block/prbs_parity holds a PRBS7 generator (x^7 + x^6 + 1) of seven sg13g2_dfrbp_1 with
+XNOR feedback from an xk_xorxnor2_kim22_1, and two 8-input parity trees, one of
+xk_xorxnor2_kim22_1 and one of xk_xor2_1, each registered by an sg13g2_dfrbp_1 and driven
+out through an xk_inv_4. ORFS places and routes it on the ihp-sg13g2 platform with
+XorkitDoubleSite rows. The die is 141.12 by 151.2 um and the core 100.8 by 105.84 um at
+17% utilisation. The routed block has 22 xorkit instances (8 xk_xorxnor2_kim22_1, 7
+xk_xor2_1, 3 xk_inv_4, 4 xk_fill_1) and 15 kit logic cells (9 sg13g2_dfrbp_1, 3
+sg13g2_buf_4 and one sg13g2_inv_1 in the clock tree, 2 sg13g2_buf_1 added by the flow).
+
+At the slow corner (the kit's and xorkit's slow_1p08V_125C Liberty, the flow's
+6_final.spef) the worst setup slack is +1.550 ns at a 4.0 ns clock, on the path from the
+last PRBS flip-flop through the feedback cell and three levels of the section III tree.
+That figure comes from ``make block-sta`` on the block run of 2026-12-20 00:13 to 00:16
+(8 cores); it is reported and not gated. The Liberty does not yet carry the effects of
+design review rows X4 and X5, so the slack of the pass-transistor tree is optimistic.

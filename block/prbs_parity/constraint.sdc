@@ -1,0 +1,13 @@
+# prbs_parity constraints
+
+current_design prbs_parity
+
+set clk_name core_clock
+set clk_port_name clk
+set clk_period 4.0
+set clk_io_pct 0.2
+
+create_clock -name $clk_name -period $clk_period [get_ports $clk_port_name]
+
+set_input_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_inputs -no_clocks]
+set_output_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_outputs]

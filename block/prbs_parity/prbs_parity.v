@@ -1,0 +1,72 @@
+// PRBS7 and parity trees
+
+module prbs_parity (
+  input  clk,
+  input  rst,
+  output prbs,
+  output parity_kim22_n,
+  output parity_xor2_n
+);
+
+  wire       reset_n;
+  wire [6:0] state;
+  wire       feedback;
+  wire [3:0] kim22_level1;
+  wire [1:0] kim22_level2;
+  wire       kim22_parity;
+  wire       kim22_parity_q;
+  wire [3:0] xor2_level1;
+  wire [1:0] xor2_level2;
+  wire       xor2_parity;
+  wire       xor2_parity_q;
+
+  // reset driver
+  xk_inv_4 reset_driver (.A(rst), .Y(reset_n));
+
+  // PRBS7 register, x^7 + x^6 + 1
+  // XNOR feedback, because reset clears every flop and XOR feedback would then stay at zero.
+  // The lock-up state of XNOR feedback is all ones, which reset never loads.
+  xk_xorxnor2_kim22_1 feedback_gate (.A(state[6]), .B(state[5]), .X(), .XN(feedback));
+
+  sg13g2_dfrbp_1 state_0 (.CLK(clk), .D(feedback), .RESET_B(reset_n), .Q(state[0]), .Q_N());
+  sg13g2_dfrbp_1 state_1 (.CLK(clk), .D(state[0]), .RESET_B(reset_n), .Q(state[1]), .Q_N());
+  sg13g2_dfrbp_1 state_2 (.CLK(clk), .D(state[1]), .RESET_B(reset_n), .Q(state[2]), .Q_N());
+  sg13g2_dfrbp_1 state_3 (.CLK(clk), .D(state[2]), .RESET_B(reset_n), .Q(state[3]), .Q_N());
+  sg13g2_dfrbp_1 state_4 (.CLK(clk), .D(state[3]), .RESET_B(reset_n), .Q(state[4]), .Q_N());
+  sg13g2_dfrbp_1 state_5 (.CLK(clk), .D(state[4]), .RESET_B(reset_n), .Q(state[5]), .Q_N());
+  sg13g2_dfrbp_1 state_6 (.CLK(clk), .D(state[5]), .RESET_B(reset_n), .Q(state[6]), .Q_N());
+
+  assign prbs = state[6];
+
+  // parity tree of xk_xorxnor2_kim22_1
+  xk_xorxnor2_kim22_1 kim22_tree_0 (.A(state[0]), .B(state[1]), .X(kim22_level1[0]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_1 (.A(state[2]), .B(state[3]), .X(kim22_level1[1]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_2 (.A(state[4]), .B(state[5]), .X(kim22_level1[2]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_3 (.A(state[6]), .B(feedback), .X(kim22_level1[3]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_4 (.A(kim22_level1[0]), .B(kim22_level1[1]), .X(kim22_level2[0]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_5 (.A(kim22_level1[2]), .B(kim22_level1[3]), .X(kim22_level2[1]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_6 (.A(kim22_level2[0]), .B(kim22_level2[1]), .X(kim22_parity), .XN());
+
+  // parity tree of xk_xor2_1
+  xk_xor2_1 xor2_tree_0 (.A(state[0]), .B(state[1]), .X(xor2_level1[0]));
+  xk_xor2_1 xor2_tree_1 (.A(state[2]), .B(state[3]), .X(xor2_level1[1]));
+  xk_xor2_1 xor2_tree_2 (.A(state[4]), .B(state[5]), .X(xor2_level1[2]));
+  xk_xor2_1 xor2_tree_3 (.A(state[6]), .B(feedback), .X(xor2_level1[3]));
+  xk_xor2_1 xor2_tree_4 (.A(xor2_level1[0]), .B(xor2_level1[1]), .X(xor2_level2[0]));
+  xk_xor2_1 xor2_tree_5 (.A(xor2_level1[2]), .B(xor2_level1[3]), .X(xor2_level2[1]));
+  xk_xor2_1 xor2_tree_6 (.A(xor2_level2[0]), .B(xor2_level2[1]), .X(xor2_parity));
+
+  // parity registers and output drivers
+  // xk_inv_4 stands in for the output buffer, so both parity ports carry the inverted parity.
+  sg13g2_dfrbp_1 kim22_parity_reg (.CLK(clk), .D(kim22_parity), .RESET_B(reset_n), .Q(kim22_parity_q), .Q_N());
+  sg13g2_dfrbp_1 xor2_parity_reg (.CLK(clk), .D(xor2_parity), .RESET_B(reset_n), .Q(xor2_parity_q), .Q_N());
+  xk_inv_4 kim22_parity_driver (.A(kim22_parity_q), .Y(parity_kim22_n));
+  xk_inv_4 xor2_parity_driver (.A(xor2_parity_q), .Y(parity_xor2_n));
+
+  // fill cells
+  (* keep *) xk_fill_1 fill_0 ();
+  (* keep *) xk_fill_1 fill_1 ();
+  (* keep *) xk_fill_1 fill_2 ();
+  (* keep *) xk_fill_1 fill_3 ();
+
+endmodule

@@ -165,18 +165,34 @@ listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
 A circuit fault's build remakes only that cell's GDS, because a degraded cell cannot be
 characterised. LVS still matches, since both views carry the fault.
 
+## Demonstrator block
+
+`make block` runs OpenROAD-flow-scripts on `block/prbs_parity` (a PRBS7 generator feeding
+8-input parity trees of xk_xorxnor2_kim22_1 and xk_xor2_1) from Verilog to the final GDS,
+with the results in `build/block/`. It then checks that no Metal2 outside an xorkit cell
+comes near a cell's own Metal2, because the cells' straps cross the VDD rail and the
+power grid drops via stacks on that rail. The flow keeps cells away from those stacks with
+placement blockages over every VDD stripe. Signoff's routed check runs DRC and LVS on the
+result.
+
+| Command | What it does |
+| --- | --- |
+| `make block` | the flow, about 1 to 2 minutes on 8 cores |
+| `make prbs-test` | gate-level simulation of the routed netlist in Icarus: 127 PRBS states and both parities |
+| `make block-sta` | OpenSTA at the slow corner: worst setup slack at the 4.0 ns clock |
+
+The flow's own `make lvs` fails as installed, so it is not run.
+
 ## Limits of the parts not built yet
 
-The characteriser and the demonstrator block must follow three rules that reviews of the
-plan found, each with its row in `signoff/pending` until it is built:
+The characteriser must follow two rules that reviews of the plan found, each with its row
+in `signoff/pending` until it is built:
 
 - The XN output of a dual-output cell is driven from its X node, so XN's timing must
   carry the load on X and be checked at unequal loads (design review X4).
 - A pass-driven output loads the driver of its input pin. Such outputs get a
   max_capacitance, input capacitance is measured under that load, and one whole parity
   tree path is simulated against OpenSTA (design review X5).
-- The block keeps xorkit cells away from the via stacks of the VDD power stripes, because
-  the Metal2 straps cross the VDD rail (design review X6).
 
 The probes for the first two are SPICE decks in `benches/review/`. To run one, copy the
 kit's `libs.tech/ngspice/.spiceinit` into that folder and run `ngspice -b DECK` there with
