@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 LIBS := $(CORNERS:%=build/lib/xorkit_%.lib)
 
-.PHONY: all venv cells lef lib verilog views ringcheck test pytest signoff update-views clean
+.PHONY: all venv cells lef lib verilog datasheets views ringcheck test pytest signoff update-views clean
 
 all: views ringcheck block
 
@@ -45,7 +45,13 @@ verilog: build/verilog/xorkit.v
 build/verilog/xorkit.v: build/lib/xorkit_typ_1p20V_25C.lib xorkit/verilog.py | venv
 	$(PY) -m xorkit.verilog $(CELLS)
 
-views: lef lib verilog
+# datasheets read the committed Liberty, so a rebuild gives the committed text
+datasheets: $(CELLS:%=build/datasheets/%.rst)
+
+build/datasheets/%.rst: lib/xorkit_typ_1p20V_25C.lib lib/xorkit_slow_1p08V_125C.lib lib/xorkit_fast_1p32V_m40C.lib xorkit/datasheet.py | venv
+	$(PY) -m xorkit.datasheet $*
+
+views: lef lib verilog datasheets
 
 ringcheck: $(GDS) | venv
 	$(PY) -m xorkit.ring_check --no-devices $(NO_DEVICE_CELLS) $(GDS)
@@ -55,6 +61,8 @@ update-views: views
 	cp build/lef/xorkit.lef build/lef/xorkit_site.lef lef/
 	mkdir -p lib && cp $(LIBS) lib/
 	cp build/verilog/xorkit.v verilog/
+	$(PY) -m xorkit.datasheet $(CELLS)
+	mkdir -p doc/datasheets && cp $(CELLS:%=build/datasheets/%.rst) doc/datasheets/
 
 pytest: | venv
 	$(PY) -m pytest

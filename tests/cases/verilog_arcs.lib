@@ -1,4 +1,4 @@
-/* Test input for xorkit/verilog.py: two timing arcs of one cell with 2 by 2 tables. */
+/* Test input for xorkit/verilog.py and xorkit/datasheet.py: timing arcs of one cell with 2 by 2 tables. */
 library (verilog_arcs) {
   time_unit : "1ns";
   lu_table_template (T2) {
@@ -8,6 +8,16 @@ library (verilog_arcs) {
     index_2 ("0.001, 0.02");
   }
   cell (xk_xorxnor2_kim22_1) {
+    area : 61.6896;
+    cell_leakage_power : 12.5;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.0032;
+    }
     pin (X) {
       direction : "output";
       timing () {
