@@ -235,5 +235,7 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        xk_xorxnor2_kim22_1, which has diffusion) and the kit deck with antenna rules is
        clean on them. Found by the review of the channel.
      - minor
-     - Not fixed yet: write the gate and diffusion areas of each pin into the LEF.
-     - Pending ``todo:view:lef_antenna``.
+     - xorkit/lef.py writes ANTENNAGATEAREA and ANTENNADIFFAREA for each signal pin, from
+       a connectivity extraction of the GDS through Cont, Metal1, Via1 and Metal2.
+     - tests/test_cells.py checks the gate area of xk_inv_4's A against the hand figure
+       (1.1102 um2).

@@ -163,3 +163,14 @@ def test_lef_fails_on_an_unknown_cell(tmp_path, built):
     layout.write(str(path))
     with pytest.raises(KeyError, match="not an xorkit cell"):
         lef.macro(lef.read_cell(path))
+
+
+def test_antenna_gate_area_of_the_inverter_by_hand(built):
+    # ten 0.31 um and eight 0.68 um fingers of 0.13 um on A
+    cell = lef.read_cell(built["xk_inv_4"])
+    gates, diffs = cell["antenna"]["A"]
+    assert gates == pytest.approx(10 * 0.31 * 0.13 + 8 * 0.68 * 0.13)
+    assert diffs == 0
+    assert cell["antenna"]["Y"][0] == 0 and cell["antenna"]["Y"][1] > 0
+    text = "\n".join(lef.macro(cell))
+    assert "ANTENNAGATEAREA 1.1102 LAYER Metal1 ;" in text

@@ -31,6 +31,44 @@ def _rects(region):
     return sorted(rects)
 
 
+def antenna_areas(layout, top):
+    """Gate and diffusion area in um2 on each labelled net, through Cont, Metal1, Via1 and Metal2."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(spec, name):
+        index = layout.find_layer(*spec)
+        if index is None:
+            index = layout.layer(*spec)
+        return l2n.make_layer(index, name)
+
+    activ, poly, cont = layer(layers.ACTIV, "activ"), layer(layers.GATPOLY, "poly"), layer(layers.CONT, "cont")
+    metal1, via1, metal2 = layer(layers.METAL1, "metal1"), layer(layers.VIA1, "via1"), layer(layers.METAL2, "metal2")
+    text_index = layout.find_layer(*layers.METAL1_TEXT)
+    labels = l2n.make_text_layer(text_index if text_index is not None else layout.layer(*layers.METAL1_TEXT), "labels")
+    gate = activ & poly
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+    for item in (poly, cont, metal1, via1, metal2, diffusion):
+        l2n.connect(item)
+    l2n.connect(cont, diffusion)
+    l2n.connect(cont, poly)
+    l2n.connect(cont, metal1)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, metal2)
+    l2n.connect(metal1, labels)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    dbu2 = layout.dbu ** 2
+    areas = {}
+    for net in circuit.each_net():
+        if not net.name:
+            continue
+        gates = (l2n.shapes_of_net(net, poly, True) & gate).area() * dbu2
+        diffs = l2n.shapes_of_net(net, diffusion, True).area() * dbu2
+        areas[net.name] = (gates, diffs)
+    return areas
+
+
 def read_cell(path):
     """Pins, obstructions and size of one flat GDS cell."""
     path = Path(path)
@@ -74,6 +112,7 @@ def read_cell(path):
         "origin": (box.left, box.bottom),
         "pins": {name: _rects(shapes) for name, shapes in pins.items()},
         "obstruction": {layer: _rects(shapes) for layer, shapes in obstruction.items() if not shapes.is_empty()},
+        "antenna": antenna_areas(layout, top),
     }
 
 
@@ -101,6 +140,12 @@ def macro(cell):
         else:
             direction, use = "INOUT", "POWER" if name == "VDD" else "GROUND"
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use == "SIGNAL":
+            gates, diffs = cell.get("antenna", {}).get(name, (0.0, 0.0))
+            if gates > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gates:.4f} LAYER Metal1 ;"]
+            if diffs > 0:
+                lines.append(f"    ANTENNADIFFAREA {diffs:.4f} LAYER Metal1 ;")
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
