@@ -78,6 +78,12 @@ class Channel:
             grow = (self.rules.metal1.pin_width - size) / 2
             self.obstacle(net, x0 - grow, y0 - self.rules.metal1.endcap, x1 + grow, y1 + self.rules.metal1.endcap)
 
+    def rails(self):
+        """The cell's VSS and VDD rails as fixed Metal1."""
+        builder, half = self.builder, self.rules.rail.width / 2
+        self.obstacle("VSS", 0, -1, builder.width, half)
+        self.obstacle("VDD", 0, builder.frame.row - half, builder.width, builder.frame.row + 1)
+
     def escape(self, net, x, top):
         """Metal1 from the net's track up to a Via1 at height top, for a strap to the other half."""
         self.escapes.append((net, round(x, 4), round(top, 4)))

@@ -171,6 +171,11 @@ class CellBuilder:
         return path
 
 
+def alternate(count, first, second):
+    """Diffusion nets of a stack of count fingers, alternating from first."""
+    return [first if i % 2 == 0 else second for i in range(count + 1)]
+
+
 def schematic_fingers(builder):
     """Fingers of each device of the cell's schematic, each finger the full frame window."""
     from xorkit.switch import read_netlist

@@ -1,7 +1,7 @@
 """xk_inv_4 layout"""
 
 from xorkit import rules as rule_table
-from xorkit.layout import CellBuilder, main
+from xorkit.layout import CellBuilder, alternate, main
 
 # kit sg13g2_inv_4 totals for X4
 NMOS_TOTAL = 2.96
@@ -14,10 +14,6 @@ def finger_counts(rules):
     nmos, _ = rule_table.fingers(NMOS_TOTAL, frame.nmos_window)
     pmos, _ = rule_table.fingers(PMOS_TOTAL, frame.pmos_window)
     return -(-nmos // 2), -(-pmos // 2)
-
-
-def alternate(count, source, drain):
-    return [source if i % 2 == 0 else drain for i in range(count + 1)]
 
 
 def build():

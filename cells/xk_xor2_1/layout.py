@@ -1,13 +1,10 @@
 """xk_xor2_1 layout"""
 
 from xorkit.channel import Channel
-from xorkit.layout import CellBuilder, main, schematic_fingers
+from xorkit.layout import CellBuilder, alternate, main, schematic_fingers
 
 TRACKS = [0.87, 1.29, 1.71, 2.13, 2.55]
 
-
-def alternate(count, first, second):
-    return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
 def series(first_fingers, second_fingers, outer_first, middle, outer_second):
@@ -124,8 +121,7 @@ def build():
                 route.obstacle("BN", *box)
         for placed in stacks_up + stacks_down:
             route.stack(placed)
-        route.obstacle("VSS", 0, -1, cell.width, rules.rail.width / 2)
-        route.obstacle("VDD", 0, frame.row - rules.rail.width / 2, cell.width, frame.row + 1)
+        route.rails()
         b_x, b_low, b_high = b_strips[upper]
         route.obstacle("B", b_x - pin_width / 2, b_low, b_x + pin_width / 2, b_high)
         for placed in stacks_up:

@@ -1,13 +1,10 @@
 """xk_xorxnor2_kim22_1 layout"""
 
 from xorkit.channel import Channel
-from xorkit.layout import CellBuilder, main, schematic_fingers
+from xorkit.layout import CellBuilder, alternate, main, schematic_fingers
 
 TRACKS = [0.91, 1.38, 1.85, 2.32, 2.79]
 
-
-def alternate(count, first, second):
-    return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
 def build():
@@ -72,8 +69,7 @@ def build():
     lower = Channel(cell, TRACKS)
     for placed in (s1, s2, s3):
         lower.stack(placed)
-    lower.obstacle("VSS", 0, -1, cell.width, rules.rail.width / 2)
-    lower.obstacle("VDD", 0, frame.row - rules.rail.width / 2, cell.width, frame.row + 1)
+    lower.rails()
     a_pad, a_top = s1.pad("A"), s2.pad("A")
     a_x = (a_pad[0] + a_pad[2]) / 2
     a_strip = (round(a_pad[1] - m1.endcap, 4), round(a_top[3] + m1.endcap, 4))
@@ -102,8 +98,7 @@ def build():
     upper = Channel(cell, TRACKS, upper=True)
     for placed in (s4, s5, s6):
         upper.stack(placed)
-    upper.obstacle("VSS", 0, -1, cell.width, rules.rail.width / 2)
-    upper.obstacle("VDD", 0, frame.row - rules.rail.width / 2, cell.width, frame.row + 1)
+    upper.rails()
     x_pad, x_top = s4.pad("X"), s6.pad("X")
     x_x = (x_pad[0] + x_pad[2]) / 2
     x_strip = (round(x_pad[1] - m1.endcap, 4), round(x_top[3] + m1.endcap, 4))
