@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 LIBS := $(CORNERS:%=build/lib/xorkit_%.lib)
 
-.PHONY: all venv cells lef lib verilog datasheets views ringcheck test pytest signoff update-views clean
+.PHONY: all venv cells lef lib verilog datasheets views ringcheck study test pytest signoff update-views clean
 
 all: views ringcheck block
 
@@ -63,6 +63,10 @@ update-views: views
 	cp build/verilog/xorkit.v verilog/
 	$(PY) -m xorkit.datasheet $(CELLS)
 	mkdir -p doc/datasheets && cp $(CELLS:%=build/datasheets/%.rst) doc/datasheets/
+
+# the ranking table from the last whole signoff run
+study: | venv
+	$(PY) -m xorkit.study --run "the signoff run of commit $$(git rev-parse --short HEAD)"
 
 pytest: | venv
 	$(PY) -m pytest

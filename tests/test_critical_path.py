@@ -114,3 +114,12 @@ def test_extracted_capacitance_fails_on_missing_input(tmp_path):
         critical_path.extracted_capacitance(netlist, "Z")
     with pytest.raises(critical_path.CriticalPathError, match="no extracted netlist"):
         critical_path.extracted_capacitance(tmp_path / "none.spice", "A")
+
+
+def test_extracted_capacitance_keeps_to_its_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A Y VDD VSS\nC0 A VDD 9f\n.ends other\n"
+                       ".subckt cell A Y VDD VSS\nC1 A VDD 1f\n.ends cell\n")
+    assert critical_path.extracted_capacitance(netlist, "A", "cell") == pytest.approx(1.0)
+    assert critical_path.extracted_capacitance(netlist, "A", "other") == pytest.approx(9.0)
+    assert critical_path.extracted_capacitance(netlist, "A") == pytest.approx(10.0)

@@ -225,9 +225,10 @@ def format_rst(rows, headers=None):
     return "\n".join(line.rstrip() for line in lines)
 
 
-def extracted_capacitance(path, node):
+def extracted_capacitance(path, node, cell=None):
     """Sum of the capacitors on a node of an extracted netlist, in fF (names compared
-    without case, since extraction writes internal nets in lower case)."""
+    without case, since extraction writes internal nets in lower case). With a cell, only
+    the capacitors inside that .subckt count."""
     from pathlib import Path
 
     from xorkit.switch import _logical_lines, parse_value
@@ -237,8 +238,17 @@ def extracted_capacitance(path, node):
         raise CriticalPathError(f"{path}: no extracted netlist")
     total, seen = 0.0, False
     key = node.lower()
+    inside = cell is None
     for number, line in _logical_lines(path.read_text(), str(path)):
         fields = line.split()
+        if cell is not None and fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if cell is not None and fields and fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
         if not fields or fields[0][0].upper() != "C" or fields[0].startswith("."):
             if any(field.lower() == key for field in fields[1:5]):
                 seen = True
@@ -266,8 +276,17 @@ def node_rows(load, extracted):
     for node, devices in nodes:
         rows.append([load.cell, node, " ".join(device.name for device in devices),
                      f"{sum(gate_capacitance(device) for device in devices):.2f}",
-                     f"{extracted_capacitance(extracted, node):.2f}"])
+                     f"{extracted_capacitance(extracted, node, load.cell):.2f}"])
     return rows
+
+
+def node_figures(rows, prefix):
+    """The node table as figures for a sign-off bench."""
+    lines = []
+    for _, node, _, gate_ff, wiring_ff in rows:
+        lines.append(f"{prefix}_{node.lower()}_gate_ff = {gate_ff}")
+        lines.append(f"{prefix}_{node.lower()}_wiring_ff = {wiring_ff}")
+    return lines
 
 
 def main(argv=None):
@@ -276,6 +295,7 @@ def main(argv=None):
     parser.add_argument("netlists", nargs="+")
     parser.add_argument("--path", nargs="+", help="path to count instead of the longest chain (one netlist only)")
     parser.add_argument("--extracted", help="extracted netlist of the one cell, for its node capacitance")
+    parser.add_argument("--figures", metavar="PREFIX", help="print the node table as 'name = number' figures")
     args = parser.parse_args(argv)
     if (args.path or args.extracted) and len(args.netlists) > 1:
         parser.error("--path and --extracted need exactly one netlist")
@@ -291,7 +311,8 @@ def main(argv=None):
     print(f"Cox {COX_FF_PER_UM2['nmos']:.2f} fF/um2 (NMOS), {COX_FF_PER_UM2['pmos']:.2f} fF/um2 (PMOS)", file=sys.stderr)
     if args.extracted:
         try:
-            print(format_rst(node_rows(loads[0], args.extracted), NODE_HEADERS))
+            rows = node_rows(loads[0], args.extracted)
+            print("\n".join(node_figures(rows, args.figures)) if args.figures else format_rst(rows, NODE_HEADERS))
         except SwitchError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
