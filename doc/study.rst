@@ -6,6 +6,44 @@ is recovered from "Implementation of a High Performance XOR-XNOR Circuit" (secti
 and III), and the paper argues its ranking from the gate load on each circuit's critical
 path. This section recounts that load from the project's own netlists.
 
+Ranking
+-------
+
+Every topology is drawn with the same rings and frame, extracted, and run in the same
+benches with every input driven through a kit sg13g2_buf_2 and each output loaded by four
+copies of its own cell (FO4). The kit's sg13g2_xor2_1 runs in the same benches. The
+toggle rate is the highest rate of a square wave on one input, with the other held at 0
+or 1, at which every output still reaches 10% and 90% of the 1.2 V rail in the last two
+of eight periods; the table gives the slowest of the four cases and outputs. The FO4
+delay is the average of tPLH and tPHL from the buffer's input (X, then XN), and the
+energy is drawn per input transition from the cell's own supply plus the extra energy
+that the buffers draw because the cell is there. Regenerate the table with ``make study``
+after a whole signoff run.
+
+.. include:: ranking.rst
+
+The published gains are context and not pass marks. On SG13G2 with this frame the kit's
+single-output XOR2 is faster and smaller than either xorkit cell. The section III cell is
+the slowest: its XN output follows X through an inverter, and X carries the Metal2
+channel's wiring (design review X9) and the pass paths' share of the FO4 load, which its
+inputs' buffers pay for (100.7 of its 192.1 fJ). Its rows in the benches:
+
+=========================  ======  =======  =======
+Figure                     typ     slow     fast
+=========================  ======  =======  =======
+FO4 delay to X (ps)        258.0   390.1    175.9
+FO4 delay to XN (ps)       726.9   1162.9   470.8
+Energy (fJ)                192.1   149.7    236.5
+X high at 2 ns (% VDD)     99.54   90.21    99.995
+XN low at 2 ns (% VDD)     0.004   8.03     0.0001
+=========================  ======  =======  =======
+
+The swing rows (each output low at most 10% and high at least 90% of VDD 2 ns after each
+edge, in all four input states) are binding for every xorkit XOR at every corner and
+pass, but the section III cell meets the high level at the slow corner by only 0.2
+points, because the FO4 copies pull X towards their own B through P2 and N3 until their
+inverters switch. At DC every output of every cell is within 0.001% of its rail.
+
 Gate load on the critical path
 ------------------------------
 

@@ -166,6 +166,16 @@ listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
 A circuit fault's build remakes only that cell's GDS, because a degraded cell cannot be
 characterised. LVS still matches, since both views carry the fault.
 
+## Study
+
+The benches in `benches/` run as `[[bench]]` entries of signoff on the extracted netlists:
+`swing` (the binding full-swing rows of every XOR cell at every corner), `fo4` (delay,
+energy, PDP and EDP at FO4), the toggle-rate search (`python -m xorkit.toggle`, at the
+typical corner) and `critical_path` (the gate load against extracted wiring). The kit's
+sg13g2_xor2_1 runs in the same benches. `make study` writes the ranking table
+`doc/ranking.rst` from the values of the last whole signoff run, without simulating again;
+`doc/study.rst` discusses the results.
+
 ## Demonstrator block
 
 `make block` runs OpenROAD-flow-scripts on `block/prbs_parity` (a PRBS7 generator feeding
