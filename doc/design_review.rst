@@ -36,8 +36,9 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - Drive is defined by path strength; finger counts are derived from the rule table;
        series devices are sized up or the weaker drive is stated.
      - tests/test_cells.py checks xk_inv_4's derived fingers (10 NMOS, 3.10 um; 8 PMOS,
-       5.44 um) against X4 and its schematic. The drive comparison with sg13g2_inv_1 from
-       the Liberty comes with the characteriser.
+       5.44 um) against X4 and its schematic; tests/test_drive.py compares the output
+       resistance of every central output in the slow Liberty with sg13g2_inv_1 (X1) or
+       sg13g2_inv_4 (X4), and all pass.
    * - R3
      - The block used ADDITIONAL_LIBS, which the ihp-sg13g2 platform never adds to its
        Liberty list, so synthesis stopped at the first xorkit cell.
@@ -67,34 +68,39 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - Drivers on their own supply; the cell's energy is its VDD energy plus the drivers'
        extra energy; loads at their heaviest state, both states reported; VDD times the
        rising-edge input charge as a second method.
-     - Not built yet: the fo4 bench step.
+     - benches/fo4.sp runs this way; its second method prints VDD times the charge drawn
+       through each input (see X12 for pass-transistor cells).
    * - R7
      - A shaping copy of the cell fed a 99 ps edge where a real driver gave 869 ps, so
        the ranking rested on the driver.
      - serious
      - Every input driven by one kit sg13g2_buf_2; delay reported from the pin and from
        the buffer's input.
-     - Not built yet: the fo4 bench step.
+     - benches/fo4.sp and benches/swing.sp drive every input through sg13g2_buf_2 and
+       report delays from the pin and from the buffer's input.
    * - R8
      - The toggle bench judged the whole run, where the DC start crossed both levels,
        and reported a cell that never switched as 0.1 GHz.
      - serious
      - Bounds tested first and reported as such; only the last two of at least eight
        periods judged.
-     - Not built yet: the toggle search and its tests.
+     - tests/test_toggle.py: a cell that never switches is reported below 0.1 GHz, one
+       that always does above 20 GHz, and a start-up transient that crosses both levels
+       in the first period does not count.
    * - R9
      - 49 parallel copies in one deck took 26 to 38 s an edge, which put
        characterisation at 25 to 35 min on 2 cores.
      - serious
      - One process per arc stepping through its 49 points, each with its own stop time
        and time step.
-     - Not built yet: the characteriser step and its runtime in doc/runtime.rst.
+     - doc/runtime.rst: 87 to 114 s a corner for the four central cells on 8 cores.
    * - R10
      - The toggle bench ran twice (study and signoff) and pushed CI past 60 minutes.
      - serious
      - ``make study`` reads signoff's values; 8 log steps; toggle rows at the typical
        corner.
-     - Not built yet: the bench step.
+     - The toggle search runs at the typical corner only, in about 90 s on 8 cores;
+       ``make study`` reads signoff's values.
    * - R11
      - A fault build that characterises fails on a degraded cell, which signoff counts as
        no catch.
@@ -123,7 +129,8 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        check barely catches it.
      - minor
      - The swing row is judged 2 ns after each edge; DC is a second figure.
-     - Not built yet: the swing bench and the P3/N3 fault.
+     - The p3n3_deleted_swing fault is caught by the swing row of xk_xorxnor2_kim22_1 (X
+       low 46.6 to 52.3% of VDD at 2 ns).
    * - X1
      - A one-site xk_fill_1 with a taller strip pSD (y = -0.205 to 0.205 um) met pSD.k
        but came 0.275 um from the NMOS gates of the cell in the next row across the shared
@@ -239,3 +246,12 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        a connectivity extraction of the GDS through Cont, Metal1, Via1 and Metal2.
      - tests/test_cells.py checks the gate area of xk_inv_4's A against the hand figure
        (1.1102 um2).
+   * - X12
+     - VDD times the charge drawn through each input on its rising edge undercounts the
+       energy of a pass-transistor cell: an input held high also feeds the pass devices on
+       the other input's edges. For xk_xorxnor2_kim22_1 at FO4 it gives 145.3 fJ against
+       192.1 fJ from the supplies. Found by the fo4 bench.
+     - minor
+     - benches/fo4.sp prints both second methods; counting the charge over all the time
+       each input is high agrees within 0.5% (191.2 fJ).
+     - benches/fo4.sp.
