@@ -227,7 +227,8 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        against each other off neighbouring tracks, and join short two-stub links on
        Metal1. The study reports delays on the extracted netlists, so the figures will
        show the cost until then.
-     - Pending ``todo:perf:channel_cap``; the fo4 and toggle benches will measure it.
+     - Pending ``todo:perf:channel_cap``; the fo4 and toggle benches measure the cost
+       (doc/study.rst).
    * - X10
      - Two stubs 0.42 um apart give a Metal2 track of 0.71 by 0.20 um, under Mn.d
        (0.144 um2). The built cells were clean only because their closest stubs were
