@@ -22,7 +22,10 @@ make test   # pytest, then signoff run signoff/xorkit.toml, then the pending lis
 
 `make test` fails when pytest or signoff fails. Only a last signoff line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list in `signoff/pending`, which `make test` prints.
+the pending list in `signoff/pending`, which `make test` prints. The rows keyed `todo:`,
+`next:` and `switch:` are the project's own: cells, views and figures of the
+specification that are not built or not met yet. No release is cut while the list holds
+a row.
 
 ## Tools you need
 
@@ -41,10 +44,10 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 
 | Cell | Function | Sites | Area (um2) | State |
 | --- | --- | --- | --- | --- |
-| xk_fill_1 | none | 1 | 3.6288 | drawn checks pass |
-| xk_inv_4 | Y = !A, X4 | 10 | 36.288 | drawn checks pass |
-| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 17 | 61.6896 | drawn checks pass |
-| xk_xor2_1 | X = A ^ B, X1 | 24 | 87.0912 | drawn checks pass |
+| xk_fill_1 | none | 1 | 3.6288 | every signoff check passes |
+| xk_inv_4 | Y = !A, X4 | 10 | 36.288 | every signoff check passes |
+| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 17 | 61.6896 | every signoff check passes |
+| xk_xor2_1 | X = A ^ B, X1 | 24 | 87.0912 | every signoff check passes |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
