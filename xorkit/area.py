@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from xorkit import ROOT, layers
+from xorkit import ROOT, layers, lef
+from xorkit.lef import LefError
 
 # kit cells from the sg13g2_stdcell LEF
 KIT = {"sg13g2_xor2_1": 14.5152, "sg13g2_xnor2_1": 14.5152}
@@ -22,15 +23,10 @@ def ring_share(gds):
 
     That is the tap Activ with its holes filled, less the bounding box of each
     device stack (its Activ and gate poly), over the cell's boundary."""
-    path = Path(gds)
-    if not path.is_file():
-        raise AreaError(f"{path}: no GDS")
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()
-    if len(top) != 1:
-        raise AreaError(f"{path}: expected one top cell")
-    top = top[0]
+    try:
+        layout, top = lef.load_flat(gds)
+    except LefError as error:
+        raise AreaError(str(error)) from error
 
     def region(spec):
         index = layout.find_layer(*spec)

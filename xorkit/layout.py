@@ -129,6 +129,29 @@ class CellBuilder:
         cell.shapes(self.layer(layers.METAL1_TEXT)).insert(db.DText(net, db.DTrans(box.center() - db.DPoint())))
         self.pins.append(net)
 
+    @property
+    def strip_width(self):
+        """Width of a Metal1 strip that takes a Via1."""
+        via = self.rules.via1
+        return round(via.size + 2 * via.metal1_enclosure, 4)
+
+    def pad_strip(self, net, low, high, top=None, upper=False, pin=True):
+        """Metal1 strip from a gate contact of the NMOS row to the aligned one of the PMOS row,
+        or on to top, drawn as a pin unless pin is False. Returns its centre and ends."""
+        low_pad, high_pad = low.pad(net), high.pad(net)
+        x = round((low_pad[0] + low_pad[2]) / 2, 4)
+        if abs(x - (high_pad[0] + high_pad[2]) / 2) > 1e-6:
+            raise ValueError(f"{self.name}: the {net} gate contacts are not aligned")
+        endcap = self.rules.metal1.endcap
+        y0 = round(low_pad[1] - endcap, 4)
+        y1 = round(high_pad[3] + endcap if top is None else top, 4)
+        half = self.strip_width / 2
+        if pin:
+            self.pin(net, x - half, y0, x + half, y1, upper)
+        else:
+            self.vertical(x, y0, y1, width=self.strip_width, upper=upper)
+        return x, y0, y1
+
     def strap(self, x, y, y_upper=None):
         """Metal2 strap over the VDD rail from a Via1 at height y in the lower half to one at
         y_upper (in the upper half's own drawing, default y) in the upper half."""

@@ -69,8 +69,8 @@ def antenna_areas(layout, top):
     return areas
 
 
-def read_cell(path):
-    """Pins, obstructions and size of one flat GDS cell."""
+def load_flat(path):
+    """The layout and the one flat top cell of a GDS."""
     path = Path(path)
     if not path.is_file():
         raise LefError(f"{path}: no GDS")
@@ -82,6 +82,13 @@ def read_cell(path):
     top = tops[0]
     if top.child_cells():
         raise LefError(f"{path}: {top.name} is not flat")
+    return layout, top
+
+
+def read_cell(path):
+    """Pins, obstructions and size of one flat GDS cell."""
+    path = Path(path)
+    layout, top = load_flat(path)
 
     def region(spec):
         index = layout.find_layer(*spec)

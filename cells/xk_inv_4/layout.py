@@ -55,10 +55,8 @@ def build():
     cell.pin("Y", drains[0][0] - m1.width / 2, bar[0], strap_x + via_reach, bar[1])
 
     # input strip joining both gate contacts
-    n_pad, p_pad = nmos.pad("A"), pmos.pad("A")
-    a_x = (n_pad[0] + n_pad[2]) / 2
-    a_half = (rules.via1.size + 2 * rules.via1.metal1_enclosure) / 2
-    cell.pin("A", a_x - a_half, n_pad[1] - m1.endcap, a_x + a_half, p_pad[3] + m1.endcap)
+    a_x, _, _ = cell.pad_strip("A", nmos, pmos)
+    p_pad = pmos.pad("A")
 
     # join the halves over the VDD rail
     via_gap = rules.contact.space

@@ -22,7 +22,7 @@ def build():
     fingers = schematic_fingers(cell)
     m1 = rules.metal1
     ring = rules.ring.width
-    pin_width = rules.via1.size + 2 * rules.via1.metal1_enclosure
+    pin_width = cell.strip_width
     via_reach = rules.via1.size / 2 + rules.via1.metal1_endcap
     escape_top = round(frame.row - rules.rail.width / 2 - m1.space - via_reach, 4)
 
@@ -76,33 +76,22 @@ def build():
             cell.vertical(centre, bottom, frame.row, upper=upper)
 
     # B pins on the aligned gate contacts of both halves, joined by a strap at their top
-    b_strips = {}
-    for upper, low, high in ((False, na, pa), (True, n2, p2)):
-        pad, top = low.pad("B"), high.pad("B")
-        b_x = round((pad[0] + pad[2]) / 2, 4)
-        if abs(b_x - (top[0] + top[2]) / 2) > 1e-6:
-            raise ValueError("B gate contacts are not aligned")
-        b_strips[upper] = (b_x, round(pad[1] - m1.endcap, 4), round(escape_top + via_reach, 4))
-        cell.pin("B", b_x - pin_width / 2, b_strips[upper][1], b_x + pin_width / 2, b_strips[upper][2],
-                 upper=upper)
+    b_strips = {upper: cell.pad_strip("B", low, high, top=escape_top + via_reach, upper=upper)
+                for upper, low, high in ((False, na, pa), (True, n2, p2))}
     cell.strap(b_strips[False][0], escape_top)
 
     # BN: a strip between the aligned BN gate contacts, and bars from the inverter's outputs
     # where the supply columns leave the other way
-    bn_low, bn_high = nb.pad("BN"), pb.pad("BN")
-    bn_x = round((bn_low[0] + bn_low[2]) / 2, 4)
-    if abs(bn_x - (bn_high[0] + bn_high[2]) / 2) > 1e-6:
-        raise ValueError("BN gate contacts are not aligned")
-    bn_strip = (round(bn_low[1] - m1.endcap, 4), round(bn_high[3] + m1.endcap, 4))
-    cell.vertical(bn_x, *bn_strip, width=pin_width, upper=True)
+    bn_x, *bn_strip = cell.pad_strip("BN", nb, pb, upper=True, pin=False)
     bn_bars = []
     for placed, side in ((n2, 1), (p2, -1)):
         columns = [placed.column(i) for i in placed.columns_of("BN")]
-        for centre, bottom, top in columns:
-            if side == 1 and placed is n2 and centre == columns[-1][0]:
-                # the last column meets the strip at contact height
-                cell.horizontal(centre, bn_x, (bottom + top) / 2, upper=True)
-                bn_bars.append((centre, (bottom + top) / 2 - m1.width / 2, bn_x, (bottom + top) / 2 + m1.width / 2))
+        if placed is n2:
+            # the last column meets the strip at contact height
+            centre, bottom, top = columns[-1]
+            middle = (bottom + top) / 2
+            cell.horizontal(centre, bn_x, middle, upper=True)
+            bn_bars.append((centre, middle - m1.width / 2, bn_x, middle + m1.width / 2))
         bar_y = round(columns[0][2] + m1.space + m1.width / 2, 4) if side == 1 else \
             round(columns[0][1] - m1.space - m1.width / 2, 4)
         for centre, bottom, top in columns:
@@ -116,7 +105,7 @@ def build():
     def channel(upper, stacks_up, stacks_down):
         route = Channel(cell, TRACKS, upper=upper, wide_pads=True)
         if upper:
-            route.obstacle("BN", bn_x - pin_width / 2, *bn_strip[:1], bn_x + pin_width / 2, bn_strip[1])
+            route.obstacle("BN", bn_x - pin_width / 2, bn_strip[0], bn_x + pin_width / 2, bn_strip[1])
             for box in bn_bars:
                 route.obstacle("BN", *box)
         for placed in stacks_up + stacks_down:

@@ -13,7 +13,7 @@ def build():
     fingers = schematic_fingers(cell)
     m1 = rules.metal1
     ring = rules.ring.width
-    pin_width = rules.via1.size + 2 * rules.via1.metal1_enclosure
+    pin_width = cell.strip_width
 
     # lower half: input inverter's N1, the B stage and the restoring PMOS
     n1, n2 = fingers["N1"], fingers["N2"]
@@ -70,11 +70,7 @@ def build():
     for placed in (s1, s2, s3):
         lower.stack(placed)
     lower.rails()
-    a_pad, a_top = s1.pad("A"), s2.pad("A")
-    a_x = (a_pad[0] + a_pad[2]) / 2
-    a_strip = (round(a_pad[1] - m1.endcap, 4), round(a_top[3] + m1.endcap, 4))
-    cell.pin("A", a_x - pin_width / 2, a_strip[0], a_x + pin_width / 2, a_strip[1])
-    lower.tap("A", a_x, *a_strip, pin_width)
+    lower.tap("A", *cell.pad_strip("A", s1, s2), pin_width)
     b_strip = (round(b_pad[1] - m1.endcap, 4), round(escape_top + rules.via1.size / 2 + rules.via1.metal1_endcap, 4))
     cell.pin("B", escapes["B"] - pin_width / 2, b_strip[0], escapes["B"] + pin_width / 2, b_strip[1])
     lower.tap("B", escapes["B"], *b_strip, pin_width)
@@ -99,11 +95,7 @@ def build():
     for placed in (s4, s5, s6):
         upper.stack(placed)
     upper.rails()
-    x_pad, x_top = s4.pad("X"), s6.pad("X")
-    x_x = (x_pad[0] + x_pad[2]) / 2
-    x_strip = (round(x_pad[1] - m1.endcap, 4), round(x_top[3] + m1.endcap, 4))
-    cell.pin("X", x_x - pin_width / 2, x_strip[0], x_x + pin_width / 2, x_strip[1], upper=True)
-    upper.tap("X", x_x, *x_strip, pin_width)
+    upper.tap("X", *cell.pad_strip("X", s4, s6, upper=True), pin_width)
     xn_x = round(s6.right + 0.6, 4)
     xn_strip = (round(frame.ntap_bottom, 4), round(escape_top, 4))
     cell.pin("XN", xn_x - pin_width / 2, xn_strip[0], xn_x + pin_width / 2, xn_strip[1], upper=True)
