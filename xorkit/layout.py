@@ -16,24 +16,28 @@ def _box(x0, y0, x1, y1):
 
 
 class Placed:
-    """A MosStack plan placed in a half at an x offset."""
+    """A MosStack plan placed at an x offset."""
 
     def __init__(self, plan, x):
         self.plan, self.x = plan, x
 
     def column(self, index):
         """Centre x and Metal1 y range of a contacted diffusion column."""
-        plan = self.plan
-        half = plan.rules.contact.size / 2 + plan.rules.metal1.endcap
-        return (round(self.x + plan.column_x(index), 4),
-                round(plan.contacts_y[0] - half, 4), round(plan.contacts_y[-1] + half, 4))
+        x0, y0, x1, y1 = self.plan.column_metal(index)
+        return round(self.x + (x0 + x1) / 2, 4), y0, y1
 
     def columns_of(self, net):
         return [i for i, (name, _) in enumerate(self.plan.columns) if name == net]
 
-    def pad(self, net):
-        """Gate contact box of a gate group."""
-        x0, y0, x1, y1 = self.plan.pad_contact(net)
+    def fingers_of(self, net):
+        return [i for i, name in enumerate(self.plan.gates) if name == net]
+
+    def gate_x(self, index):
+        return round(self.x + self.plan.finger_centre(index), 4)
+
+    def pad(self, index):
+        """Metal1 over a finger's gate contact."""
+        x0, y0, x1, y1 = self.plan.pad_metal(index)
         return (round(x0 + self.x, 4), y0, round(x1 + self.x, 4), y1)
 
     @property
@@ -44,9 +48,14 @@ class Placed:
     def right(self):
         return round(self.x + self.plan.span, 4)
 
+    @property
+    def activ_right(self):
+        return round(self.x + self.plan.pieces[-1][1], 4)
+
 
 class CellBuilder:
-    """Draws a double-height cell: a lower half, its mirror above, and the frame."""
+    """Draws a double-height cell: the frame, one NMOS stack in the lower half, one PMOS stack in
+    the upper half, Metal1 wiring and Metal2 straps over the VDD rail."""
 
     def __init__(self, name, rules=None):
         self.name = name
@@ -56,8 +65,6 @@ class CellBuilder:
         self.layout = db.Layout()
         self.layout.dbu = layers.DBU
         self.top = self.layout.create_cell(name)
-        self.half = self.layout.create_cell(name + "_lower")
-        self.upper = None
         self.sites = None
         self.bridge = False
         self.pins = []
@@ -65,30 +72,13 @@ class CellBuilder:
     def layer(self, spec):
         return self.layout.layer(*spec)
 
-    def target(self, upper):
-        """Cell of a half; the upper half is drawn as if it were the lower one, then mirrored."""
-        if not upper:
-            return self.half
-        if self.upper is None:
-            self.upper = self.layout.create_cell(self.name + "_upper")
-        return self.upper
-
     # sizing
-    def plan(self, kind, gates, diffusions, width=None, span=0.0):
-        return pcells.StackPlan(self.rules, kind, gates, diffusions, width, span)
+    def plan(self, kind, gates, diffusions, span=0.0, **options):
+        return pcells.StackPlan(self.rules, kind, gates, diffusions, span=span, cell=self.name, **options)
 
-    def grid_offset(self, plan, net):
-        """Stack offset that puts a gate contact's centre on the site grid."""
-        x0, _, x1, _ = plan.pad_contact(net)
-        centre = (x0 + x1) / 2
-        pitch, first = self.rules.site.width, self.rules.site.width / 2
-        least = self.rules.ring.setback + centre
-        steps = math.ceil(round((least - first) / pitch, 6))
-        return round(first + steps * pitch - centre, 4)
-
-    def set_width(self, right_edge):
-        """Width in sites that keeps a ring setback beyond right_edge."""
-        need = right_edge + self.rules.ring.setback
+    def fit(self, *plans):
+        """Width in sites for the widest ring, both legs at the frame's setback."""
+        need = max(plan.span for plan in plans) + 2 * self.frame.side_setback
         self.sites = max(1, math.ceil(round(need / self.rules.site.width, 6)))
         return self.width
 
@@ -96,37 +86,52 @@ class CellBuilder:
     def width(self):
         return round(self.sites * self.rules.site.width, 4)
 
+    @property
+    def span(self):
+        """Ring outer width across the cell."""
+        return round(self.width - 2 * self.frame.side_setback, 4)
+
     # drawing
-    def stack(self, kind, gates, diffusions, x, width=None, span=0.0, upper=False):
-        plan = self.plan(kind, gates, diffusions, width, span)
+    def stack(self, kind, gates, diffusions, **options):
+        """Place a ringed stack across the cell; start is the Activ's left edge in cell x."""
+        if self.sites is None:
+            raise RuntimeError(f"{self.name}: width not set")
+        x = self.frame.side_setback
+        if options.get("start") is not None:
+            options["start"] = round(options["start"] - x, 4)
+        plan = self.plan(kind, gates, diffusions, span=self.span, **options)
         params = {"kind": kind, "gates": ",".join(gates), "diffusions": ",".join(diffusions),
-                  "width": width or 0.0, "span": span}
+                  "widths": ",".join(f"{w:g}" for w in plan.widths), "pads": ",".join(plan.pads),
+                  "devices": ",".join(plan.devices), "span": self.span,
+                  "start": -1.0 if options.get("start") is None else options["start"],
+                  "bottom": -1.0 if options.get("bottom") is None else options["bottom"],
+                  "cell_name": self.name}
         variant = self.layout.create_cell("MosStack", "xorkit", params)
         if variant is None:
             raise RuntimeError("the xorkit library has no MosStack")
-        self.target(upper).insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, 0))))
+        self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, 0))))
         return Placed(plan, x)
 
-    def metal1(self, x0, y0, x1, y1, upper=False):
-        self.target(upper).shapes(self.layer(layers.METAL1)).insert(_box(x0, y0, x1, y1))
+    def metal1(self, x0, y0, x1, y1):
+        self.top.shapes(self.layer(layers.METAL1)).insert(_box(x0, y0, x1, y1))
 
-    def vertical(self, x, y0, y1, width=None, upper=False):
+    def vertical(self, x, y0, y1, width=None):
         """Metal1 strip centred on x."""
         half = (width or self.rules.metal1.width) / 2
-        self.metal1(x - half, y0, x + half, y1, upper)
+        self.metal1(x - half, y0, x + half, y1)
 
-    def horizontal(self, x0, x1, y, width=None, upper=False):
+    def horizontal(self, x0, x1, y, width=None):
         """Metal1 strip centred on y."""
         half = (width or self.rules.metal1.width) / 2
-        self.metal1(x0, y - half, x1, y + half, upper)
+        self.metal1(x0, y - half, x1, y + half)
 
-    def pin(self, net, x0, y0, x1, y1, upper=False):
-        """Signal pin in a half: Metal1, Metal1.pin and a label."""
+    def pin(self, net, x0, y0, x1, y1):
+        """Signal pin: Metal1, Metal1.pin and a label."""
         box = _box(x0, y0, x1, y1)
-        cell = self.target(upper)
-        cell.shapes(self.layer(layers.METAL1)).insert(box)
-        cell.shapes(self.layer(layers.METAL1_PIN)).insert(box)
-        cell.shapes(self.layer(layers.METAL1_TEXT)).insert(db.DText(net, db.DTrans(box.center() - db.DPoint())))
+        self.top.shapes(self.layer(layers.METAL1)).insert(box)
+        self.top.shapes(self.layer(layers.METAL1_PIN)).insert(box)
+        self.top.shapes(self.layer(layers.METAL1_TEXT)).insert(
+            db.DText(net, db.DTrans(box.center() - db.DPoint())))
         self.pins.append(net)
 
     @property
@@ -135,47 +140,55 @@ class CellBuilder:
         via = self.rules.via1
         return round(via.size + 2 * via.metal1_enclosure, 4)
 
-    def pad_strip(self, net, low, high, top=None, upper=False, pin=True):
-        """Metal1 strip from a gate contact of the NMOS row to the aligned one of the PMOS row,
-        or on to top, drawn as a pin unless pin is False. Returns its centre and ends."""
-        low_pad, high_pad = low.pad(net), high.pad(net)
-        x = round((low_pad[0] + low_pad[2]) / 2, 4)
-        if abs(x - (high_pad[0] + high_pad[2]) / 2) > 1e-6:
-            raise ValueError(f"{self.name}: the {net} gate contacts are not aligned")
-        endcap = self.rules.metal1.endcap
-        y0 = round(low_pad[1] - endcap, 4)
-        y1 = round(high_pad[3] + endcap if top is None else top, 4)
-        half = self.strip_width / 2
-        if pin:
-            self.pin(net, x - half, y0, x + half, y1, upper)
-        else:
-            self.vertical(x, y0, y1, width=self.strip_width, upper=upper)
-        return x, y0, y1
+    @property
+    def via_reach(self):
+        """Half height of a Via1's Metal1 landing with its end caps."""
+        via = self.rules.via1
+        return round(via.size / 2 + via.metal1_endcap, 4)
 
-    def strap(self, x, y, y_upper=None):
-        """Metal2 strap over the VDD rail from a Via1 at height y in the lower half to one at
-        y_upper (in the upper half's own drawing, default y) in the upper half."""
+    def landing(self, x, y):
+        """Metal1 under a Via1, end caps above and below."""
+        half = self.strip_width / 2
+        self.metal1(x - half, y - self.via_reach, x + half, y + self.via_reach)
+
+    def metal2(self, x0, y0, x1, y1):
+        self.top.shapes(self.layer(layers.METAL2)).insert(_box(x0, y0, x1, y1))
+
+    def via(self, x, y):
+        half = self.rules.via1.size / 2
+        self.top.shapes(self.layer(layers.VIA1)).insert(_box(x - half, y - half, x + half, y + half))
+
+    def strap(self, x, ys, land=True):
+        """Vertical Metal2 at x with a Via1 at each height in ys, each on a Metal1 landing."""
         rules = self.rules
         via, m2 = rules.via1.size, rules.metal2
-        top = self.frame.height - (y if y_upper is None else y_upper)
-        for centre in (y, top):
-            self.top.shapes(self.layer(layers.VIA1)).insert(
-                _box(x - via / 2, centre - via / 2, x + via / 2, centre + via / 2))
+        for y in ys:
+            self.via(x, y)
+            if land:
+                self.landing(x, y)
         half = max(m2.width, via + 2 * m2.enclosure) / 2
-        self.top.shapes(self.layer(layers.METAL2)).insert(
-            _box(x - half, y - via / 2 - m2.endcap, x + half, top + via / 2 + m2.endcap))
+        reach = via / 2 + m2.endcap
+        self.metal2(x - half, min(ys) - reach, x + half, max(ys) + reach)
+
+    def jog(self, x0, x1, y, land=True):
+        """Horizontal Metal2 at y from a Via1 at x0 to one at x1."""
+        rules = self.rules
+        via, m2 = rules.via1.size, rules.metal2
+        for x in (x0, x1):
+            self.via(x, y)
+            if land:
+                self.landing(x, y)
+        half = max(m2.width, via + 2 * m2.enclosure) / 2
+        reach = via / 2 + m2.endcap
+        self.metal2(min(x0, x1) - reach, y - half, max(x0, x1) + reach, y + half)
 
     def finish(self):
-        """Frame, both halves, flattened to one cell."""
+        """Frame and stacks, flattened to one cell."""
         if self.sites is None:
             raise RuntimeError(f"{self.name}: width not set")
         frame = self.layout.create_cell("DoubleFrame", "xorkit",
                                         {"sites": self.sites, "bridge": self.bridge})
         self.top.insert(db.DCellInstArray(frame.cell_index(), db.DTrans()))
-        self.top.insert(db.DCellInstArray(self.half.cell_index(), db.DTrans()))
-        mirror = db.DTrans(db.DTrans.M0, db.DVector(0, self.frame.height))
-        upper = self.upper or self.half
-        self.top.insert(db.DCellInstArray(upper.cell_index(), mirror))
         self.top.flatten(-1, True)
         return self.top
 
@@ -194,26 +207,24 @@ class CellBuilder:
         return path
 
 
-def alternate(count, first, second):
-    """Diffusion nets of a stack of count fingers, alternating from first."""
-    return [first if i % 2 == 0 else second for i in range(count + 1)]
-
-
-def schematic_fingers(builder):
-    """Fingers of each device of the cell's schematic, each finger the full frame window."""
+def schematic_devices(name):
+    """Kind, finger width and finger count of each device of a cell's schematic."""
     from xorkit.switch import read_netlist
 
-    circuit = read_netlist(ROOT / "cells" / builder.name / f"{builder.name}.spice", builder.name)
-    windows = {"nmos": builder.frame.nmos_window, "pmos": builder.frame.pmos_window}
-    counts = {}
+    circuit = read_netlist(ROOT / "cells" / name / f"{name}.spice", name)
+    devices = {}
     for device in circuit.devices:
-        width = device.param("w") * 1e6
         count = int(round(device.param("ng")))
-        if abs(width - count * windows[device.kind]) > 1e-6:
-            raise ValueError(f"{builder.name}: {device.instance} has w={width:.3f}u in {count} fingers, "
-                             f"not {windows[device.kind]} um a finger")
-        counts[device.name] = count
-    return counts
+        width = round(device.param("w") * 1e6 / count, 4)
+        devices[device.name] = (device.kind, width, count)
+    return devices
+
+
+def finger_count(total, room, grid):
+    """Fingers for a total width when each holds at most room, and the width each."""
+    count = math.ceil(round(total / room, 6))
+    width = math.ceil(round(total / count / grid, 6)) * grid
+    return count, round(width, 4)
 
 
 def main(build):

@@ -15,135 +15,199 @@ class StackError(ValueError):
     pass
 
 
-def contact_column(rules, y0, y1):
-    """Centres of the contacts that fit in an Activ span."""
-    size = rules.contact.size
-    usable = (y1 - y0) - 2 * rules.contact.activ_enclosure
-    count = int(math.floor(round((usable - size) / (size + rules.contact.space), 6))) + 1
-    if count < 1:
-        raise StackError(f"Activ span {y1 - y0:.3f} um holds no contact")
-    pitch = size + rules.contact.space
-    first = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    return [round(first + i * pitch, 4) for i in range(count)]
-
-
 class StackPlan:
-    """Positions of one ringed MOS stack, in um, ring's outer left edge at x = 0."""
+    """One ringed MOS stack across a half, in um, the ring's outer left edge at x = 0.
 
-    def __init__(self, rules, kind, gates, diffusions, width=None, span=0.0):
+    gates holds the gate net of each finger and diffusions the net of each diffusion between
+    and beside them: a net is contacted, '-' is an uncontacted shared diffusion, and 'L|R'
+    breaks the Activ between a contacted L and a contacted R. Each finger has a width and a
+    gate contact above ('up') or below ('down') the Activ, inside the ring."""
+
+    def __init__(self, rules, kind, gates, diffusions, widths=None, pads=None, span=0.0,
+                 start=None, bottom=None, devices=None, cell=""):
         if kind not in ("nmos", "pmos"):
-            raise StackError(f"unknown device type {kind!r}")
+            raise StackError(f"{cell}: unknown device type {kind!r}")
         if not gates:
-            raise StackError("a stack needs at least one finger")
+            raise StackError(f"{cell}: a stack needs at least one finger")
         if len(diffusions) != len(gates) + 1:
-            raise StackError(f"{len(gates)} fingers need {len(gates) + 1} diffusion nets, "
+            raise StackError(f"{cell}: {len(gates)} fingers need {len(gates) + 1} diffusion nets, "
                              f"got {len(diffusions)}")
-        if diffusions[0] == "-" or diffusions[-1] == "-":
-            raise StackError("the end diffusions of a stack must be contacted")
+        if diffusions[0] in ("-",) or diffusions[-1] in ("-",) or "|" in diffusions[0] + diffusions[-1]:
+            raise StackError(f"{cell}: the end diffusions of a stack must be contacted")
+        count = len(gates)
+        pads = list(pads) if pads else ["up"] * count
+        devices = list(devices) if devices else [f"finger {i}" for i in range(count)]
+        if len(pads) != count or len(devices) != count:
+            raise StackError(f"{cell}: a pad side and a device name are needed for each finger")
+        for side in pads:
+            if side not in ("up", "down"):
+                raise StackError(f"{cell}: gate contact side {side!r} is neither up nor down")
 
         frame = rule_table.frame(rules)
-        self.rules, self.kind, self.gates, self.diffusions = rules, kind, gates, diffusions
-        ring, gate, contact = rules.ring, rules.gate, rules.contact
+        self.rules, self.kind, self.cell = rules, kind, cell
+        self.gates, self.diffusions, self.pads, self.devices = list(gates), list(diffusions), pads, devices
+        ring, gate, contact, m1 = rules.ring, rules.gate, rules.contact, rules.metal1
 
-        # gate groups: left group padded on the left, right group on the right
-        groups = []
-        for index, net in enumerate(gates):
-            if groups and groups[-1][0] == net:
-                groups[-1][1].append(index)
-            else:
-                groups.append((net, [index]))
-        if len(groups) > 2:
-            raise StackError(f"a stack takes at most two gate groups, got {[g[0] for g in groups]}")
-        self.groups = groups
-
-        # heights
+        # heights of the ring, its hole and the device window
         if kind == "nmos":
-            window = (frame.nmos_bottom, frame.nmos_top)
             self.ring_y = (-frame.strip_half, frame.ptap_top)
             self.hole_y = (frame.strip_half, frame.ptap_leg_bottom)
+            window = (frame.nmos_bottom, frame.nmos_top)
+            rail_above, rail_below = frame.row, 0.0
         else:
+            self.ring_y = (frame.ntap_bottom, frame.ntap_top)
+            self.hole_y = (frame.ntap_leg_top, frame.ntap_leg_bottom)
             window = (frame.pmos_bottom, frame.pmos_top)
-            self.ring_y = (frame.ntap_bottom, frame.row + frame.strip_half)
-            self.hole_y = (frame.ntap_leg_top, frame.vdd_strip_bottom)
-        width = window[1] - window[0] if width is None else width
-        if width > window[1] - window[0] + 1e-9:
-            raise StackError(f"finger width {width} is over the {kind} window "
-                             f"{window[1] - window[0]:.3f}")
-        self.activ_y = (window[0], round(window[0] + width, 4))
-        self.width = width
-        self.contacts_y = contact_column(rules, *self.activ_y)
+            rail_above, rail_below = frame.height, frame.row
 
-        # x positions
+        # a gate contact beyond the Activ reaches this far, poly and Metal1
+        self.pad_reach = round(gate.contact_activ_space + contact.size + gate.contact_enclosure, 4)
+        metal_reach = gate.contact_activ_space + contact.size + m1.endcap
+        rail_half = rules.rail.width / 2
+        low, high = window
+        if "down" in pads:
+            low = max(low, self.hole_y[0] + gate.activ_space + self.pad_reach,
+                      rail_below + rail_half + m1.space + metal_reach)
+        if "up" in pads:
+            high = min(high, self.hole_y[1] - gate.activ_space - self.pad_reach,
+                       rail_above - rail_half - m1.space - metal_reach)
+        low, high = rules.snap(round(low, 6)), round(high, 6)
+        self.bottom = low if bottom is None else round(bottom, 4)
+        if self.bottom < low - 1e-9:
+            raise StackError(f"{cell}: {kind} Activ bottom {self.bottom} is under {low:.3f}")
+        room = round(high - self.bottom, 4)
+        widths = list(widths) if widths else [room] * count
+        if len(widths) != count:
+            raise StackError(f"{cell}: {len(widths)} widths for {count} fingers")
+        for name, width in zip(devices, widths):
+            if width > room + 1e-9:
+                raise StackError(f"{cell}: device {name} is {width:.3f} um wide, over the {room:.3f} um "
+                                 f"that the {kind} window holds with its gate contacts")
+            if width < contact.size + 2 * contact.activ_enclosure - 1e-9:
+                raise StackError(f"{cell}: device {name} is {width:.3f} um wide, too narrow for a contact")
+        self.widths = [round(w, 4) for w in widths]
+
+        # x positions: Activ pieces, contacted columns and fingers
         hole_left = ring.width
         gate_spacing = ring.nmos_gate_spacing if kind == "nmos" else ring.pmos_gate_spacing
         diffusion_spacing = (ring.nmos_diffusion_spacing if kind == "nmos"
                              else ring.pmos_diffusion_spacing)
-        pad_inset = max(gate.activ_space, gate.contact_activ_space - gate.contact_enclosure)
-        self.pads = {}
-        cont_left = hole_left + pad_inset + gate.contact_enclosure
-        self.pads[groups[0][0]] = ("left", cont_left)
-        activ_left = cont_left + contact.size + gate.pad_activ_space
-        x = activ_left
-        self.activ_x = [activ_left, None]
+        pad_half = contact.size / 2 + gate.contact_enclosure
+        # an uncontacted diffusion keeps a gate contact clear of the next finger's end cap
+        shared_space = max(gate.space, rules.snap(pad_half + gate.space - gate.length / 2))
+        x = hole_left + diffusion_spacing if start is None else round(start, 4)
+        if x - hole_left < diffusion_spacing - 1e-9:
+            raise StackError(f"{cell}: {kind} Activ starts {x - hole_left:.3f} um from its ring")
+        self.pieces = [[x, None, None]]
         self.columns = []
+        self.column_fingers = []
         self.fingers = []
+        last = len(diffusions) - 1
         for index, net in enumerate(diffusions):
             if index > 0:
-                # finger before this diffusion
-                self.fingers.append(x)
+                self.fingers.append(round(x, 4))
                 x += gate.length
             if net == "-":
-                x += gate.space
+                x += shared_space
                 continue
-            if index > 0:
+            if "|" in net:
+                left, right = net.split("|")
                 x += contact.gate_space
-            else:
+                self.columns.append((left, round(x, 4)))
+                self.column_fingers.append((index - 1, None))
+                x += contact.size + contact.activ_enclosure
+                self.pieces[-1][1] = round(x, 4)
+                x += rules.activ.space
+                self.pieces.append([round(x, 4), None, None])
                 x += contact.activ_enclosure
-            self.columns.append((net, x))
+                self.columns.append((right, round(x, 4)))
+                self.column_fingers.append((None, index))
+                x += contact.size + contact.gate_space
+                continue
+            x += contact.gate_space if index > 0 else contact.activ_enclosure
+            self.columns.append((net, round(x, 4)))
+            self.column_fingers.append((index - 1 if index > 0 else None, index if index < last else None))
             x += contact.size
-            if index < len(diffusions) - 1:
-                x += contact.gate_space
-            else:
-                x += contact.activ_enclosure
-        self.activ_x[1] = x
-        first_gate = self.fingers[0]
-        if first_gate - hole_left < gate_spacing - 1e-9 or activ_left - hole_left < diffusion_spacing - 1e-9:
-            raise StackError("stack too close to its ring")
-        if len(groups) == 2:
-            cont_left = x + gate.pad_activ_space
-            self.pads[groups[1][0]] = ("right", cont_left)
-            hole_right = cont_left + contact.size + gate.contact_activ_space
-        else:
-            hole_right = max(x + diffusion_spacing, self.fingers[-1] + gate.length + gate_spacing)
-        tight = hole_right + ring.width
+            x += contact.gate_space if index < last else contact.activ_enclosure
+        self.pieces[-1][1] = round(x, 4)
+
+        # one width for each Activ piece
+        piece = 0
+        for finger, left in enumerate(self.fingers):
+            while left > self.pieces[piece][1]:
+                piece += 1
+            if self.pieces[piece][2] is None:
+                self.pieces[piece][2] = self.widths[finger]
+            elif abs(self.pieces[piece][2] - self.widths[finger]) > 1e-9:
+                raise StackError(f"{cell}: device {devices[finger]} is {self.widths[finger]} um wide on a "
+                                 f"diffusion of {self.pieces[piece][2]} um; break the diffusion between them")
+
+        # gate contacts of neighbouring fingers on one side keep Gat.b
+        centres = [f + gate.length / 2 for f in self.fingers]
+        for i in range(count - 1):
+            if pads[i] == pads[i + 1] and centres[i + 1] - centres[i] < 2 * pad_half + gate.space - 1e-9:
+                raise StackError(f"{cell}: gate contacts of {devices[i]} and {devices[i + 1]} are both "
+                                 f"{pads[i]} and too close; put one up and one down")
+        if self.fingers[0] - hole_left < gate_spacing - 1e-9:
+            raise StackError(f"{cell}: first {kind} gate too close to its ring")
+
+        hole_right = max(x + diffusion_spacing, self.fingers[-1] + gate.length + gate_spacing)
+        tight = round(hole_right + ring.width, 4)
         if span and span < tight - 1e-9:
-            raise StackError(f"ring span {span} is under the stack's {tight:.3f} um")
+            raise StackError(f"{cell}: ring span {span} is under the stack's {tight:.3f} um")
         self.span = round(max(span, tight), 4)
         self.hole_x = (hole_left, round(self.span - ring.width, 4))
 
-    def bar_y(self, side):
-        """Poly bar joining a gate group: below the Activ for the left group."""
-        gate = self.rules.gate
-        if side == "left":
-            top = self.activ_y[0] - gate.activ_space
-            return (round(top - gate.bar_width, 4), round(top, 4))
-        bottom = self.activ_y[1] + gate.activ_space
-        return (round(bottom, 4), round(bottom + gate.bar_width, 4))
+        # diffusion contacts keep their Metal1 M1.b from a gate contact row
+        self.pad_margin = rules.snap(m1.space - (gate.contact_activ_space - m1.endcap) + m1.endcap)
+        self.contacts_y = []
+        for (left, right), (_, cx) in zip(self.column_fingers, self.columns):
+            width = self.piece_width(cx)
+            sides = {pads[i] for i in (left, right) if i is not None}
+            y0 = self.bottom + (self.pad_margin if "down" in sides else contact.activ_enclosure)
+            y1 = self.bottom + width - (self.pad_margin if "up" in sides else contact.activ_enclosure)
+            self.contacts_y.append(contact_span(rules, y0, y1, cell))
 
-    def pad_contact(self, net):
-        """Gate contact of a group, beside the Activ at its mid-height."""
-        side, cont_left = self.pads[net]
-        size = self.rules.contact.size
-        middle = (self.activ_y[0] + self.activ_y[1]) / 2
-        return (cont_left, round(middle - size / 2, 4), cont_left + size, round(middle + size / 2, 4))
+    @property
+    def activ_y(self):
+        return (self.bottom, round(self.bottom + max(self.widths), 4))
 
-    def pad_box(self, net):
-        """Poly pad of a gate group, reaching from its contact to its bar."""
-        side, _ = self.pads[net]
-        enclosure = self.rules.gate.contact_enclosure
-        x0, y0, x1, y1 = self.pad_contact(net)
-        bar = self.bar_y(side)
-        return (x0 - enclosure, min(y0 - enclosure, bar[0]), x1 + enclosure, max(y1 + enclosure, bar[1]))
+    def piece_width(self, x):
+        for x0, x1, width in self.pieces:
+            if x0 - 1e-9 <= x <= x1 + 1e-9:
+                return width
+        raise StackError(f"{self.cell}: x = {x} lies on no Activ piece")
+
+    def column_x(self, index):
+        """Centre of a contacted diffusion column."""
+        return round(self.columns[index][1] + self.rules.contact.size / 2, 4)
+
+    def column_metal(self, index):
+        """Metal1 of a column: x0, y0, x1, y1."""
+        size, endcap = self.rules.contact.size, self.rules.metal1.endcap
+        x = self.columns[index][1]
+        ys = self.contacts_y[index]
+        return (x, round(ys[0] - size / 2 - endcap, 4), round(x + size, 4), round(ys[-1] + size / 2 + endcap, 4))
+
+    def finger_centre(self, index):
+        return round(self.fingers[index] + self.rules.gate.length / 2, 4)
+
+    def pad_contact(self, index):
+        """Gate contact of a finger: x0, y0, x1, y1."""
+        rules = self.rules
+        size, space = rules.contact.size, rules.gate.contact_activ_space
+        centre = self.finger_centre(index)
+        if self.pads[index] == "up":
+            y0 = self.bottom + self.widths[index] + space
+        else:
+            y0 = self.bottom - space - size
+        return (round(centre - size / 2, 4), round(y0, 4), round(centre + size / 2, 4), round(y0 + size, 4))
+
+    def pad_metal(self, index):
+        """Metal1 over a gate contact, its end caps towards and away from the Activ."""
+        x0, y0, x1, y1 = self.pad_contact(index)
+        endcap = self.rules.metal1.endcap
+        return (x0, round(y0 - endcap, 4), x1, round(y1 + endcap, 4))
 
     def draw(self, layout, cell):
         rules = self.rules
@@ -153,41 +217,32 @@ class StackPlan:
         metal1 = layout.layer(*layers.METAL1)
         psd = layout.layer(*layers.PSD)
         size = rules.contact.size
+        enclosure = rules.gate.contact_enclosure
 
         # device Activ
-        cell.shapes(activ).insert(_box(self.activ_x[0], self.activ_y[0], self.activ_x[1], self.activ_y[1]))
+        for x0, x1, width in self.pieces:
+            cell.shapes(activ).insert(_box(x0, self.bottom, x1, self.bottom + width))
 
         # diffusion contacts and their Metal1
-        for _net, x in self.columns:
-            for y in self.contacts_y:
+        for index, (_net, x) in enumerate(self.columns):
+            for y in self.contacts_y[index]:
                 cell.shapes(cont).insert(_box(x, y - size / 2, x + size, y + size / 2))
-            cell.shapes(metal1).insert(_box(x, self.contacts_y[0] - size / 2 - rules.metal1.endcap,
-                                            x + size, self.contacts_y[-1] + size / 2 + rules.metal1.endcap))
+            cell.shapes(metal1).insert(_box(*self.column_metal(index)))
 
-        # gates, bars and pads
+        # gates and their contacts
         end_cap = rules.gate.end_cap
-        for net, indices in self.groups:
-            side = self.pads[net][0]
-            bar = self.bar_y(side)
-            for index in indices:
-                x = self.fingers[index]
-                if side == "left":
-                    y0, y1 = bar[0], self.activ_y[1] + end_cap
-                else:
-                    y0, y1 = self.activ_y[0] - end_cap, bar[1]
-                cell.shapes(poly).insert(_box(x, y0, x + rules.gate.length, y1))
-            pad = self.pad_box(net)
-            if side == "left":
-                bar_x = (pad[0], self.fingers[indices[-1]] + rules.gate.length)
+        for index, x in enumerate(self.fingers):
+            top = self.bottom + self.widths[index]
+            c = self.pad_contact(index)
+            pad = (c[0] - enclosure, c[1] - enclosure, c[2] + enclosure, c[3] + enclosure)
+            if self.pads[index] == "up":
+                y0, y1 = self.bottom - end_cap, pad[1]
             else:
-                bar_x = (self.fingers[indices[0]], pad[2])
-            cell.shapes(poly).insert(_box(bar_x[0], bar[0], bar_x[1], bar[1]))
+                y0, y1 = pad[3], top + end_cap
+            cell.shapes(poly).insert(_box(x, y0, x + rules.gate.length, y1))
             cell.shapes(poly).insert(_box(*pad))
-            c = self.pad_contact(net)
             cell.shapes(cont).insert(_box(*c))
-            grow = (rules.metal1.pin_width - size) / 2
-            cell.shapes(metal1).insert(_box(c[0] - grow, c[1] - rules.metal1.endcap,
-                                            c[2] + grow, c[3] + rules.metal1.endcap))
+            cell.shapes(metal1).insert(_box(*self.pad_metal(index)))
 
         # closed tap ring
         ring = db.DBox(0, self.ring_y[0], self.span, self.ring_y[1])
@@ -195,18 +250,27 @@ class StackPlan:
         dbu = layout.dbu
         ring_region = db.Region(ring.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
         cell.shapes(activ).insert(ring_region)
+        margin = rules.ring.psd_enclosure
         if self.kind == "nmos":
-            margin = rules.ring.psd_enclosure
             implant = (db.Region(ring.enlarged(margin, margin).to_itype(dbu))
                        - db.Region(hole.enlarged(-margin, -margin).to_itype(dbu)))
             cell.shapes(psd).insert(implant)
         else:
-            margin = rules.ring.psd_enclosure
             cell.shapes(psd).insert(hole.enlarged(-margin, -margin))
 
-    def column_x(self, index):
-        """Centre of a contacted diffusion column."""
-        return round(self.columns[index][1] + self.rules.contact.size / 2, 4)
+
+def contact_span(rules, y0, y1, cell=""):
+    """Centres of the contacts that fit between two heights."""
+    size, space = rules.contact.size, rules.contact.space
+    count = int(math.floor(round((y1 - y0 - size) / (size + space), 6))) + 1
+    if count < 1:
+        raise StackError(f"{cell}: a diffusion span of {y1 - y0:.3f} um holds no contact")
+    pitch = size + space
+    exact = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    first = math.floor(round(exact / rules.grid, 6)) * rules.grid
+    if first - size / 2 < y0 - 1e-9:
+        first = rules.snap(exact)
+    return [round(first + i * pitch, 4) for i in range(count)]
 
 
 class MosStack(db.PCellDeclarationHelper):
@@ -217,17 +281,29 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("kind", self.TypeString, "Device type (nmos or pmos)", default="nmos")
         self.param("gates", self.TypeString, "Gate net of each finger, comma separated", default="A")
         self.param("diffusions", self.TypeString,
-                   "Diffusion nets, comma separated, '-' for an uncontacted shared diffusion",
-                   default="VSS,Y")
-        self.param("width", self.TypeDouble, "Finger width in um (0 for the full window)", default=0.0)
+                   "Diffusion nets, comma separated, '-' for an uncontacted shared diffusion, "
+                   "'L|R' for a break", default="VSS,Y")
+        self.param("widths", self.TypeString, "Finger widths in um, comma separated (empty: the window)",
+                   default="")
+        self.param("pads", self.TypeString, "Gate contact side of each finger (up or down)", default="")
+        self.param("devices", self.TypeString, "Device name of each finger", default="")
         self.param("span", self.TypeDouble, "Ring outer width in um (0 for the tightest)", default=0.0)
+        self.param("start", self.TypeDouble, "Activ left edge from the ring's outer edge (-1: tightest)",
+                   default=-1.0)
+        self.param("bottom", self.TypeDouble, "Activ bottom in um (-1: lowest)", default=-1.0)
+        self.param("cell_name", self.TypeString, "Cell named in errors", default="")
 
     def display_text_impl(self):
         return f"MosStack({self.kind} {self.gates})"
 
     def plan(self):
-        return StackPlan(rule_table.load(), self.kind, self.gates.split(","),
-                         self.diffusions.split(","), self.width or None, self.span)
+        def listed(text, convert=str):
+            return [convert(item) for item in text.split(",")] if text else None
+
+        return StackPlan(rule_table.load(), self.kind, self.gates.split(","), self.diffusions.split(","),
+                         listed(self.widths, float), listed(self.pads), self.span,
+                         None if self.start < 0 else self.start, None if self.bottom < 0 else self.bottom,
+                         listed(self.devices), self.cell_name)
 
     def produce_impl(self):
         self.plan().draw(self.layout, self.cell)
@@ -255,6 +331,17 @@ class FramePlan:
     def rails(self):
         """Rail centres and nets, bottom to top."""
         return [(0.0, "VSS"), (self.frame.row, "VDD"), (self.height, "VSS")]
+
+    def nwell(self):
+        """NWell boxes: the kit's upper-row band across the side edges, and above it a part that
+        keeps its inset from the edges, where the cell is wide enough for NW.a."""
+        rules, frame = self.rules, self.frame
+        overhang = rules.nwell.overhang
+        boxes = [(-overhang, frame.nwell_bottom, self.width + overhang, frame.nwell_step)]
+        inset = rules.nwell.edge_inset
+        if self.width - 2 * inset >= 2 * inset - 1e-9:
+            boxes.append((inset, frame.nwell_step, self.width - inset, frame.nwell_top))
+        return boxes
 
     def draw(self, layout, cell):
         rules = self.rules
@@ -289,18 +376,17 @@ class FramePlan:
         row = self.frame.row
         if self.bridge:
             overhang = rules.strip.psd_overhang
-            band = (rules.psd.row_band_edge, self.frame.vdd_strip_bottom - rules.strip.psd_enclosure)
+            band = (rules.psd.row_band_edge, row - strip_half - rules.strip.psd_enclosure)
             for y0, y1 in (band, (2 * row - band[1], 2 * row - band[0])):
                 cell.shapes(psd).insert(_box(-overhang, y0, width + overhang, y1))
 
-        overhang = rules.nwell.overhang
-        edge = rules.nwell.edge
-        cell.shapes(nwell).insert(_box(-overhang, edge, width + overhang, 2 * row - edge))
+        for box in self.nwell():
+            cell.shapes(nwell).insert(_box(*box))
         cell.shapes(boundary).insert(_box(0, 0, width, self.height))
 
 
 class DoubleFrame(db.PCellDeclarationHelper):
-    """Double-height xorkit frame: rails, tap strips, NWell band, pSD and boundary."""
+    """Double-height xorkit frame: rails, tap strips, NWell, pSD and boundary."""
 
     def __init__(self):
         super().__init__()

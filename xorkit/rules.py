@@ -14,18 +14,18 @@ REQUIRED = {
     "site": ["width", "row_height"],
     "rail": ["width"],
     "strip": ["height", "contact_pitch", "contact_offset", "psd_enclosure", "psd_overhang"],
-    "ring": ["width", "setback", "contact_pitch", "psd_enclosure", "nmos_gate_spacing",
+    "ring": ["width", "contact_pitch", "psd_enclosure", "nmos_gate_spacing",
              "nmos_diffusion_spacing", "pmos_gate_spacing", "pmos_diffusion_spacing",
              "ptap_psd_to_row_psd", "ntap_nwell_enclosure", "ptap_nwell_space"],
     "gate": ["length", "end_cap", "activ_space", "space", "bar_width", "contact_enclosure",
-             "contact_activ_space", "pad_activ_space"],
+             "contact_activ_space"],
     "contact": ["size", "space", "activ_enclosure", "gate_space", "psd_overlap"],
     "activ": ["space", "extension"],
     "metal1": ["width", "space", "wide_space", "endcap", "min_area", "pin_width"],
     "via1": ["size", "space", "metal1_enclosure", "metal1_endcap"],
     "metal2": ["width", "space", "enclosure", "endcap", "min_area", "edge_setback"],
-    "nwell": ["edge", "overhang"],
-    "psd": ["row_band_edge", "min_area", "strip_half_height"],
+    "nwell": ["edge", "overhang", "kit_intrusion", "edge_inset"],
+    "psd": ["row_band_edge", "min_area", "strip_half_height", "kit_intrusion"],
 }
 
 
@@ -117,7 +117,9 @@ def load(path=RULES_PATH):
 
 @dataclass(frozen=True)
 class Frame:
-    """Heights of the lower half, in um above the VSS rail centre."""
+    """Heights of the frame in um above the lower VSS rail centre, and the ring legs' setback
+    from the side edges. Every NMOS device sits in one ptap ring in the lower half and every
+    PMOS device in one ntap ring in the upper half."""
 
     row: float
     strip_half: float
@@ -125,11 +127,16 @@ class Frame:
     nmos_top: float
     ptap_leg_bottom: float
     ptap_top: float
+    nwell_bottom: float
     ntap_bottom: float
     ntap_leg_top: float
     pmos_bottom: float
     pmos_top: float
-    vdd_strip_bottom: float
+    ntap_leg_bottom: float
+    ntap_top: float
+    nwell_step: float
+    nwell_top: float
+    side_setback: float
 
     @property
     def height(self):
@@ -143,17 +150,34 @@ class Frame:
     def pmos_window(self):
         return round(self.pmos_top - self.pmos_bottom, 6)
 
+    @property
+    def upper_strip_bottom(self):
+        return round(2 * self.row - self.strip_half, 6)
+
 
 def frame(rules):
-    """Derive the frame heights from the table."""
-    ring = rules.ring
+    """Derive the frame from the table."""
+    ring, nwell = rules.ring, rules.nwell
     strip_half = rules.strip.height / 2
     row = rules.site.row_height
-    ptap_top = rules.psd.row_band_edge - ring.ptap_psd_to_row_psd - ring.psd_enclosure
+
+    # lower half: ptap ring from the VSS strip up to NW.f below the NWell
+    nwell_bottom = row - strip_half - ring.ntap_nwell_enclosure
+    ptap_top = nwell_bottom - ring.ptap_nwell_space
     ptap_leg_bottom = ptap_top - ring.width
-    ntap_bottom = rules.nwell.edge + ring.ntap_nwell_enclosure
-    ntap_leg_top = ntap_bottom + ring.width
-    vdd_strip_bottom = row - strip_half
+
+    # upper half: ntap ring from the VDD strip up to NW.e inside the NWell, which keeps NW.f
+    # from the upper VSS strip
+    upper_strip_bottom = 2 * row - strip_half
+    nwell_top = upper_strip_bottom - ring.ptap_nwell_space
+    ntap_top = nwell_top - ring.ntap_nwell_enclosure
+    ntap_leg_bottom = ntap_top - ring.width
+
+    # side legs clear a kit NWell beside the lower row (NW.f) and sit NW.e inside the
+    # NWell that steps in above the kit's upper-row band
+    setback = rules.snap(max(nwell.kit_intrusion + ring.ptap_nwell_space,
+                             nwell.edge_inset + ring.ntap_nwell_enclosure))
+
     result = Frame(
         row=row,
         strip_half=strip_half,
@@ -161,20 +185,30 @@ def frame(rules):
         nmos_top=round(ptap_leg_bottom - ring.nmos_gate_spacing, 6),
         ptap_leg_bottom=round(ptap_leg_bottom, 6),
         ptap_top=round(ptap_top, 6),
-        ntap_bottom=round(ntap_bottom, 6),
-        ntap_leg_top=round(ntap_leg_top, 6),
-        pmos_bottom=round(ntap_leg_top + ring.pmos_gate_spacing, 6),
-        pmos_top=round(vdd_strip_bottom - ring.pmos_gate_spacing, 6),
-        vdd_strip_bottom=round(vdd_strip_bottom, 6),
+        nwell_bottom=round(nwell_bottom, 6),
+        ntap_bottom=round(row - strip_half, 6),
+        ntap_leg_top=round(row + strip_half, 6),
+        pmos_bottom=round(row + strip_half + ring.pmos_gate_spacing, 6),
+        pmos_top=round(ntap_leg_bottom - ring.pmos_gate_spacing, 6),
+        ntap_leg_bottom=round(ntap_leg_bottom, 6),
+        ntap_top=round(ntap_top, 6),
+        nwell_step=round(2 * row - nwell.edge, 6),
+        nwell_top=round(nwell_top, 6),
+        side_setback=round(setback, 6),
     )
 
     # check what no single entry bounds
-    if rules.nwell.edge - result.ptap_top < ring.ptap_nwell_space - 1e-9:
-        raise RuleError(f"ptap ring top {result.ptap_top} is closer than NW.f to the NWell edge")
-    if result.nmos_window < rules.contact.size + 2 * rules.contact.activ_enclosure - 1e-9:
-        raise RuleError(f"NMOS window {result.nmos_window} cannot hold a contact")
-    if result.pmos_window < rules.contact.size + 2 * rules.contact.activ_enclosure - 1e-9:
-        raise RuleError(f"PMOS window {result.pmos_window} cannot hold a contact")
+    ring_psd_edge = result.side_setback - ring.psd_enclosure
+    if ring_psd_edge - rules.psd.kit_intrusion < ring.ptap_psd_to_row_psd - 1e-9:
+        raise RuleError(f"ptap ring pSD {ring_psd_edge:.3f} um from the edge is closer than pSD.b "
+                        f"to a kit pSD reaching {rules.psd.kit_intrusion} um in")
+    if nwell.edge_inset < nwell.kit_intrusion - 1e-9:
+        raise RuleError("the stepped NWell edge lies inside a kit NWell that reaches further in")
+    if result.nwell_step - result.ntap_top > 0 or result.nwell_step < result.pmos_bottom:
+        raise RuleError(f"NWell step at {result.nwell_step} lies outside the PMOS ring")
+    for kind, window in (("NMOS", result.nmos_window), ("PMOS", result.pmos_window)):
+        if window < rules.contact.size + 2 * rules.contact.activ_enclosure - 1e-9:
+            raise RuleError(f"{kind} window {window} cannot hold a contact")
     return result
 
 

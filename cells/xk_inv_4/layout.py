@@ -1,67 +1,86 @@
 """xk_inv_4 layout"""
 
-from xorkit import rules as rule_table
-from xorkit.layout import CellBuilder, alternate, main
+from xorkit import pcells
+from xorkit.layout import CellBuilder, finger_count, main
 
 # kit sg13g2_inv_4 totals for X4
 NMOS_TOTAL = 2.96
 PMOS_TOTAL = 4.48
 
 
-def finger_counts(rules):
-    """Fingers a half: the X4 totals spread over both halves."""
-    frame = rule_table.frame(rules)
-    nmos, _ = rule_table.fingers(NMOS_TOTAL, frame.nmos_window)
-    pmos, _ = rule_table.fingers(PMOS_TOTAL, frame.pmos_window)
-    return -(-nmos // 2), -(-pmos // 2)
+def fingers(rules):
+    """Finger count and width of each device, from the room that the frame's windows leave."""
+    nmos = pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"])
+    pmos = pcells.StackPlan(rules, "pmos", ["A"], ["VDD", "Y"])
+    return (finger_count(NMOS_TOTAL, nmos.widths[0], rules.grid),
+            finger_count(PMOS_TOTAL, pmos.widths[0], rules.grid))
 
 
 def build():
     cell = CellBuilder("xk_inv_4")
     rules, frame = cell.rules, cell.frame
-    nmos_fingers, pmos_fingers = finger_counts(rules)
+    (n_count, n_width), (p_count, p_width) = fingers(rules)
     m1 = rules.metal1
 
-    # size the rings to the wider stack
-    n_gates, p_gates = ["A"] * nmos_fingers, ["A"] * pmos_fingers
-    n_diff, p_diff = alternate(nmos_fingers, "VSS", "Y"), alternate(pmos_fingers, "VDD", "Y")
-    n_plan = cell.plan("nmos", n_gates, n_diff)
-    p_plan = cell.plan("pmos", p_gates, p_diff)
-    x = cell.grid_offset(n_plan, "A")
-    cell.set_width(x + max(n_plan.span, p_plan.span))
-    span = round(cell.width - 2 * x, 4)
-    nmos = cell.stack("nmos", n_gates, n_diff, x, span=span)
-    pmos = cell.stack("pmos", p_gates, p_diff, x, span=span)
+    # plans: sources at both ends where the count allows
+    n_diff = ["VSS" if i % 2 == 0 else "Y" for i in range(n_count + 1)]
+    p_diff = ["VDD" if i % 2 == 0 else "Y" for i in range(p_count + 1)]
+    n_opts = {"widths": [n_width] * n_count, "devices": ["N1"] * n_count}
+    p_opts = {"widths": [p_width] * p_count, "devices": ["P1"] * p_count}
+    n_plan = cell.plan("nmos", ["A"] * n_count, n_diff, **n_opts)
+    p_plan = cell.plan("pmos", ["A"] * p_count, p_diff, **p_opts)
+    cell.fit(n_plan, p_plan)
+
+    # centre the wider Activ, columns aligned in both halves
+    activ = max(n_plan.pieces[-1][1], p_plan.pieces[-1][1]) - n_plan.pieces[0][0]
+    start = rules.snap((cell.width - activ) / 2)
+    nmos = cell.stack("nmos", ["A"] * n_count, n_diff, start=start, **n_opts)
+    pmos = cell.stack("pmos", ["A"] * p_count, p_diff, start=start, **p_opts)
 
     # sources to the rails
     for index in nmos.columns_of("VSS"):
-        centre, _, top = nmos.column(index)
-        cell.vertical(centre, 0.0, top)
+        x, _, top = nmos.column(index)
+        cell.vertical(x, 0.0, top)
     for index in pmos.columns_of("VDD"):
-        centre, bottom, _ = pmos.column(index)
-        cell.vertical(centre, bottom, frame.row)
+        x, bottom, _ = pmos.column(index)
+        cell.vertical(x, frame.row, bottom)
 
-    # drains to the output bar between the rings
-    bar_middle = (frame.ptap_top + frame.ntap_bottom) / 2
-    bar = (round(bar_middle - m1.pin_width / 2 - 0.02, 4), round(bar_middle + m1.pin_width / 2 + 0.02, 4))
-    drains = [nmos.column(i) for i in nmos.columns_of("Y")]
-    for centre, bottom, _ in drains:
-        cell.vertical(centre, bottom, bar[1])
-    for index in pmos.columns_of("Y"):
-        centre, _, top = pmos.column(index)
-        cell.vertical(centre, bar[0], top)
-    strap_x = drains[-1][0]
-    via_reach = rules.via1.size / 2 + rules.via1.metal1_endcap
-    cell.pin("Y", drains[0][0] - m1.width / 2, bar[0], strap_x + via_reach, bar[1])
+    # gate contact bars, a strap's width tall, reaching left over the first source column
+    a_strap = nmos.column(0)[0]
+    bar_height = cell.strip_width + 0.10
+    bars = {}
+    for placed in (nmos, pmos):
+        pads = [placed.pad(i) for i in range(len(placed.plan.gates))]
+        y0 = pads[0][1]
+        x0 = round(a_strap - cell.strip_width / 2, 4)
+        bars[placed.plan.kind] = (x0, y0, pads[-1][2], round(y0 + bar_height, 4))
+    cell.metal1(*bars["nmos"])
+    cell.pin("A", *bars["pmos"])
 
-    # input strip joining both gate contacts
-    a_x, _, _ = cell.pad_strip("A", nmos, pmos)
-    p_pad = pmos.pad("A")
+    # output: the NMOS drain column and the last PMOS drain column are pins
+    y_index = nmos.columns_of("Y")[0]
+    y_x, y0, y1 = nmos.column(y_index)
+    half = cell.strip_width / 2
+    cell.pin("Y", y_x - half, y0, y_x + half, y1)
+    p_drains = [pmos.column(i) for i in pmos.columns_of("Y")]
+    last_x, p_y0, p_y1 = p_drains[-1]
+    cell.pin("Y", last_x - half, p_y0, last_x + half, p_y1)
 
-    # join the halves over the VDD rail
-    via_gap = rules.contact.space
-    cell.strap(a_x, round(p_pad[1] - via_gap / 2 - rules.via1.size / 2, 4))
-    cell.strap(strap_x, round(bar_middle, 4))
+    # straps over the VDD rail: Y from the NMOS drain's top to the PMOS drains' feet, joined
+    # there on Metal2; A from bar to bar
+    reach = cell.via_reach
+    y_low = round(y1 - reach, 4)
+    y_high = round(p_y0 + reach, 4)
+    cell.strap(y_x, [y_low, y_high])
+    for x, _, _ in p_drains:
+        cell.landing(x, y_high)
+    if len(p_drains) > 1:
+        cell.jog(y_x, p_drains[-1][0], y_high)
+    a_low = round(bars["nmos"][3] - reach, 4)
+    a_high = round(bars["pmos"][3] - reach, 4)
+    cell.strap(a_strap, [a_low, a_high])
+    if (a_strap + 0.1 + rules.metal2.space > p_drains[0][0] - reach - 1e-9):
+        raise ValueError("xk_inv_4: the A strap comes within Mn.b of the Y jog")
     return cell
 
 
