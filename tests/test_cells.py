@@ -49,10 +49,11 @@ def test_gds_is_one_flat_cell(built, name):
 
 def test_inv_4_fingers_meet_x4():
     rules = rule_table.load()
-    frame = rule_table.frame(rules)
-    nmos, pmos = generator("xk_inv_4").finger_counts(rules)
-    nmos_total, pmos_total = 2 * nmos * frame.nmos_window, 2 * pmos * frame.pmos_window
-    print(f"xk_inv_4: {2 * nmos} NMOS fingers ({nmos_total:.2f} um), {2 * pmos} PMOS fingers ({pmos_total:.2f} um)")
+    (nmos, n_width), (pmos, p_width) = generator("xk_inv_4").fingers(rules)
+    nmos_total, pmos_total = nmos * n_width, pmos * p_width
+    print(f"xk_inv_4: {nmos} NMOS fingers of {n_width} um ({nmos_total:.3f} um), "
+          f"{pmos} PMOS fingers of {p_width} um ({pmos_total:.3f} um)")
+    assert (nmos, pmos) == (2, 3)
     assert nmos_total >= 2.96 and pmos_total >= 4.48
     widths = schematic_widths("xk_inv_4")
     assert widths["sg13_lv_nmos"] == pytest.approx(nmos_total)
@@ -115,15 +116,50 @@ def test_via_sites_on_a_small_pin():
 
 def test_stack_errors():
     rules = rule_table.load()
-    with pytest.raises(pcells.StackError, match="unknown device type"):
-        pcells.StackPlan(rules, "npn", ["A"], ["VSS", "Y"])
-    with pytest.raises(pcells.StackError, match="at most two gate groups"):
-        pcells.StackPlan(rules, "nmos", ["A", "B", "C"], ["VSS", "-", "-", "Y"])
+    with pytest.raises(pcells.StackError, match="xk_test: unknown device type"):
+        pcells.StackPlan(rules, "npn", ["A"], ["VSS", "Y"], cell="xk_test")
     with pytest.raises(pcells.StackError, match="diffusion nets"):
         pcells.StackPlan(rules, "nmos", ["A"], ["VSS"])
-    with pytest.raises(pcells.StackError, match="over the nmos window"):
-        pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], width=0.315)
-    assert pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], width=0.31).width == 0.31
+    with pytest.raises(pcells.StackError, match="end diffusions"):
+        pcells.StackPlan(rules, "nmos", ["A", "B"], ["-", "X", "Y"])
+    with pytest.raises(pcells.StackError, match="neither up nor down"):
+        pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], pads=["left"])
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_widest_finger_fits_and_one_step_more_fails(kind):
+    rules = rule_table.load()
+    widest = pcells.StackPlan(rules, kind, ["A"], ["VSS", "Y"]).widths[0]
+    print(f"{kind}: {widest} um a finger with its gate contact up")
+    assert widest == pytest.approx(1.93)
+    pcells.StackPlan(rules, kind, ["A"], ["VSS", "Y"], widths=[widest])
+    with pytest.raises(pcells.StackError, match=rf"xk_test: device N7 is {widest + 0.005:.3f} um wide, "
+                                                 rf"over the {widest:.3f} um"):
+        pcells.StackPlan(rules, kind, ["A"], ["VSS", "Y"], widths=[widest + 0.005], devices=["N7"],
+                         cell="xk_test")
+
+
+def test_pads_on_both_sides_narrow_the_window():
+    rules = rule_table.load()
+    both = pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], pads=["up", "down"])
+    print(f"nmos with pads up and down: {both.widths[0]} um, Activ from {both.bottom} um")
+    assert both.widths[0] == pytest.approx(1.66)
+    assert both.bottom == pytest.approx(0.75)
+
+
+def test_neighbouring_pads_need_a_contact_between():
+    rules = rule_table.load()
+    with pytest.raises(pcells.StackError, match="gate contacts of N1 and N2 are both up"):
+        pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], devices=["N1", "N2"])
+    pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "Z", "Y"], devices=["N1", "N2"])
+
+
+def test_one_diffusion_takes_one_width():
+    rules = rule_table.load()
+    with pytest.raises(pcells.StackError, match="device N2 is 1.0 um wide on a diffusion of 1.2 um"):
+        pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "Z", "Y"], widths=[1.2, 1.0], devices=["N1", "N2"])
+    plan = pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "Z|W", "Y"], widths=[1.2, 1.0])
+    assert [piece[2] for piece in plan.pieces] == [1.2, 1.0]
 
 
 def test_one_site_frame_meets_psd_area():
@@ -134,6 +170,14 @@ def test_one_site_frame_meets_psd_area():
     assert area >= rules.psd.min_area
     assert plan.psd_half == rules.psd.strip_half_height
     assert pcells.FramePlan(rules, 2).psd_overhang == rules.strip.psd_overhang
+
+
+def test_narrow_frame_keeps_its_nwell_to_the_kit_band():
+    # above the kit's band the NWell stays 0.31 um inside each edge, which needs NW.a of width
+    rules = rule_table.load()
+    assert len(pcells.FramePlan(rules, 2).nwell()) == 1
+    three = pcells.FramePlan(rules, 3).nwell()
+    assert len(three) == 2 and three[1][0] == pytest.approx(0.31) and three[1][2] == pytest.approx(1.13)
 
 
 def test_lef_fails_on_a_missing_gds(tmp_path):
@@ -166,11 +210,11 @@ def test_lef_fails_on_an_unknown_cell(tmp_path, built):
 
 
 def test_antenna_gate_area_of_the_inverter_by_hand(built):
-    # ten 0.31 um and eight 0.68 um fingers of 0.13 um on A
+    # two 1.48 um and three 1.495 um fingers of 0.13 um on A
     cell = lef.read_cell(built["xk_inv_4"])
     gates, diffs = cell["antenna"]["A"]
-    assert gates == pytest.approx(10 * 0.31 * 0.13 + 8 * 0.68 * 0.13)
+    assert gates == pytest.approx(2 * 1.48 * 0.13 + 3 * 1.495 * 0.13)
     assert diffs == 0
     assert cell["antenna"]["Y"][0] == 0 and cell["antenna"]["Y"][1] > 0
     text = "\n".join(lef.macro(cell))
-    assert "ANTENNAGATEAREA 1.1102 LAYER Metal1 ;" in text
+    assert "ANTENNAGATEAREA 0.9678 LAYER Metal1 ;" in text

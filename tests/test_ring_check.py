@@ -49,8 +49,9 @@ def test_closed_ring_passes(tmp_path):
     path = rl.inverter("xk_ring_ok").write(tmp_path / "xk_ring_ok.gds")
     result = run_check(path)
     assert_passes(result, "xk_ring_ok")
-    assert "ptap ring (0.000, -0.150; 2.880, 1.420) holes 1 contacts 6 rail VSS gates 1" in result.stdout
-    assert "ntap ring" in result.stdout and "holes 2" in result.stdout
+    assert "ptap ring (0.000, -0.150; 2.880, 3.150) holes 1 contacts 6 rail VSS gates 1" in result.stdout
+    assert "ntap ring (0.000, 3.630; 2.880, 6.930) holes 1 contacts 6 rail VDD gates 1" in result.stdout
+    assert "ptap ring (0.000, 7.410; 2.880, 7.710) holes 0 contacts 6 rail VSS gates 0" in result.stdout
 
 
 # ring gaps
@@ -60,7 +61,7 @@ def test_ptap_gap_fails(tmp_path, leg):
     drawing = rl.inverter("xk_ptap_gap")
     drawing.cut("activ", *rl.PTAP_GAPS[leg])
     result = run_check(drawing.write(tmp_path / "xk_ptap_gap.gds"))
-    assert_fails(result, "xk_ptap_gap", "NMOS gate at (1.335, 0.635) lies in no closed ptap ring")
+    assert_fails(result, "xk_ptap_gap", f"NMOS gate at {rl.NMOS_GATE} lies in no closed ptap ring")
     assert "ntap ring" not in verdicts(result)["xk_ptap_gap"]
 
 
@@ -69,7 +70,7 @@ def test_ntap_gap_fails(tmp_path, leg):
     drawing = rl.inverter("xk_ntap_gap")
     drawing.cut("activ", *rl.NTAP_GAPS[leg])
     result = run_check(drawing.write(tmp_path / "xk_ntap_gap.gds"))
-    assert_fails(result, "xk_ntap_gap", "PMOS gate at (1.335, 2.960) lies in no closed ntap ring")
+    assert_fails(result, "xk_ntap_gap", f"PMOS gate at {rl.PMOS_GATE} lies in no closed ntap ring")
 
 
 def test_psd_gap_fails(tmp_path):
@@ -81,10 +82,65 @@ def test_psd_gap_fails(tmp_path):
 
 def test_kissing_corner_fails(tmp_path):
     drawing = rl.inverter("xk_kiss")
-    drawing.cut("activ", 0.19, 0.60, 0.34, 0.65)
-    drawing.cut("activ", 0.34, 0.65, 0.49, 0.70)
+    drawing.cut("activ", 0.55, 1.00, 0.70, 1.05)
+    drawing.cut("activ", 0.70, 1.05, 0.85, 1.10)
     result = run_check(drawing.write(tmp_path / "xk_kiss.gds"))
     assert_fails(result, "xk_kiss", "lies in no closed ptap ring")
+
+
+# legs that two rings or two holes share
+
+def test_abutted_pair_keeps_one_hole_a_cell(tmp_path):
+    # the check judges one cell at a time, so a pair fails for its two holes a half
+    result = run_check(rl.abutted_pair("xk_pair").write(tmp_path / "xk_pair.gds"))
+    assert "ptap ring (0.000, -0.150; 5.760, 3.150) holes 2 contacts 12 rail VSS gates 2" in result.stdout
+    assert "ntap ring (0.000, 3.630; 5.760, 6.930) holes 2 contacts 12 rail VDD gates 2" in result.stdout
+    assert_fails(result, "xk_pair", "NMOS gates lie in 2 holes")
+    assert "lies in no closed" not in result.stdout
+
+
+@pytest.mark.parametrize("strip, x, message", [
+    ("VSS", 1.20, f"NMOS gate at {rl.NMOS_GATE}"),
+    ("VSS", rl.CELL_WIDTH + 1.20, "NMOS gate at (4.345, 0.990)"),
+    ("VDD", 1.20, f"PMOS gate at {rl.PMOS_GATE}"),
+    ("VDD", rl.CELL_WIDTH + 1.20, "PMOS gate at (4.345, 4.880)"),
+])
+def test_shared_strip_cut_under_a_ring_opens_it(tmp_path, strip, x, message):
+    # the tap strip is the bottom leg of both cells' rings
+    drawing = rl.abutted_pair("xk_pair_cut")
+    y0 = -0.15 if strip == "VSS" else 3.63
+    drawing.cut("activ", x, y0, x + rl.STEP, y0 + 0.30)
+    result = run_check(drawing.write(tmp_path / "xk_pair_cut.gds"))
+    assert_fails(result, "xk_pair_cut", f"{message} lies in no closed")
+    assert result.stdout.count("lies in no closed") == 1
+
+
+@pytest.mark.parametrize("strip", ["VSS", "VDD"])
+def test_shared_strip_cut_between_rings_opens_none(tmp_path, strip):
+    # between the two cells' side legs the strip closes neither ring
+    drawing = rl.abutted_pair("xk_pair_junction")
+    y0 = -0.15 if strip == "VSS" else 3.63
+    drawing.cut("activ", rl.CELL_WIDTH, y0, rl.CELL_WIDTH + rl.STEP, y0 + 0.30)
+    result = run_check(drawing.write(tmp_path / "xk_pair_junction.gds"))
+    assert "lies in no closed" not in result.stdout
+    kind = "ptap" if strip == "VSS" else "ntap"
+    lines = [line for line in result.stdout.splitlines() if f"{kind} ring" in line and "gates 1" in line]
+    assert len(lines) == 2 and all(f"holes 1 contacts 6 rail {strip} gates 1" in line for line in lines)
+
+
+def test_two_holes_in_one_half_fail(tmp_path):
+    result = run_check(rl.shared_leg("xk_two_holes").write(tmp_path / "xk_two_holes.gds"))
+    assert_fails(result, "xk_two_holes", "NMOS gates lie in 2 holes")
+
+
+def test_shared_leg_cut_leaves_one_closed_ring(tmp_path):
+    # cutting the leg between two holes merges them into one hole of a closed ring
+    drawing = rl.shared_leg("xk_leg_cut")
+    middle = drawing.width / 2
+    drawing.cut("activ", middle - 0.15, 1.00, middle + 0.15, 1.00 + rl.STEP)
+    result = run_check(drawing.write(tmp_path / "xk_leg_cut.gds"))
+    assert_passes(result, "xk_leg_cut")
+    assert "holes 1 contacts 12 rail VSS gates 2" in result.stdout
 
 
 # Metal1 path to the rail
@@ -93,7 +149,7 @@ def test_metal_break_fails(tmp_path):
     drawing = rl.inverter("xk_m1_break")
     drawing.cut("metal1", 0.10, -0.22, 0.10 + rl.STEP, 0.22)
     result = run_check(drawing.write(tmp_path / "xk_m1_break.gds"))
-    assert_fails(result, "xk_m1_break", "ptap ring at (0.000, -0.150; 2.880, 1.420) does not reach VSS through Metal1")
+    assert_fails(result, "xk_m1_break", "ptap ring at (0.000, -0.150; 2.880, 3.150) does not reach VSS through Metal1")
 
 
 def test_uncontacted_ring_fails(tmp_path):
@@ -124,18 +180,18 @@ def test_stray_nmos_fails(tmp_path):
     rl.frame(drawing, ptap_right=6 * rl.PITCH)
     rl.nmos(drawing)
     rl.pmos(drawing)
-    rl.nmos(drawing, x1=3.00, x2=3.60, gate=3.20, mirror=False)
+    rl.nmos(drawing, x1=3.00, x2=3.60, gate=3.20)
     result = run_check(drawing.write(tmp_path / "xk_stray.gds"))
     line = verdicts(result)["xk_stray"]
-    assert_fails(result, "xk_stray", "NMOS gate at (3.265, 0.635) lies in no closed ptap ring")
-    assert "(1.335, 0.635)" not in line
+    assert_fails(result, "xk_stray", "NMOS gate at (3.265, 0.990) lies in no closed ptap ring")
+    assert rl.NMOS_GATE not in line
 
 
 def test_unclassified_gate_fails(tmp_path):
     drawing = rl.inverter("xk_odd_gate")
-    drawing.box("psd", 1.20, 0.40, 1.33, 0.90)
+    drawing.box("psd", 1.35, 0.40, 1.45, 0.90)
     result = run_check(drawing.write(tmp_path / "xk_odd_gate.gds"))
-    assert_fails(result, "xk_odd_gate", "gate at (1.335, 0.635) is neither NMOS nor PMOS")
+    assert_fails(result, "xk_odd_gate", f"gate at {rl.NMOS_GATE} is neither NMOS nor PMOS")
 
 
 # unreadable inputs
@@ -185,7 +241,7 @@ def test_ring_without_devices_needs_flag(tmp_path):
 def test_no_devices_with_gate_fails(tmp_path):
     path = rl.inverter("xk_not_fill").write(tmp_path / "xk_not_fill.gds")
     result = run_check("--no-devices", "xk_not_fill", path)
-    assert_fails(result, "xk_not_fill", "named with --no-devices but has 4 gates")
+    assert_fails(result, "xk_not_fill", "named with --no-devices but has 2 gates")
 
 
 # several cells on one line

@@ -1,10 +1,16 @@
 import re
+import tomllib
 
 import pytest
 
 from xorkit import rules as rule_table
+from xorkit.layout import finger_count
 
 TABLE = rule_table.RULES_PATH.read_text()
+ENTRIES = [(group, key, entry)
+           for group, entries in tomllib.loads(TABLE).items() if isinstance(entries, dict) and "value" not in entries
+           for key, entry in entries.items()]
+RULED = [(group, key, entry) for group, key, entry in ENTRIES if "rule" in entry]
 
 
 def load_text(tmp_path, text):
@@ -13,48 +19,73 @@ def load_text(tmp_path, text):
     return rule_table.load(path)
 
 
-def replace(text, key, value):
-    """Set one entry's value in a section of the table text."""
-    pattern = rf"(?m)^({key} = {{ value = )[0-9.]+"
-    changed, count = re.subn(pattern, rf"\g<1>{value}", text)
-    assert count >= 1, key
-    return changed
+def section(text, group):
+    """Span of a [group] section of the table text."""
+    start = text.index(f"[{group}]\n")
+    end = text.find("\n[", start + 1)
+    return start, len(text) if end < 0 else end
+
+
+def replace(text, group, key, value):
+    """Set one entry's value in its section of the table text."""
+    start, end = section(text, group)
+    body, count = re.subn(rf"(?m)^({key} = {{ value = )[^,}}]+", rf"\g<1>{value}", text[start:end])
+    assert count == 1, f"{group}.{key}"
+    return text[:start] + body + text[end:]
+
+
+def drop(text, group, key):
+    start, end = section(text, group)
+    body, count = re.subn(rf"(?m)^{key} = .*\n", "", text[start:end])
+    assert count == 1, f"{group}.{key}"
+    return text[:start] + body + text[end:]
 
 
 def test_committed_table_gives_the_frame():
     frame = rule_table.frame(rule_table.load())
-    print(f"frame: NMOS window {frame.nmos_window} um, PMOS window {frame.pmos_window} um")
-    assert frame.nmos_window == pytest.approx(0.31)
-    assert frame.pmos_window == pytest.approx(0.68)
-    assert frame.ptap_top == pytest.approx(1.42)
-    assert frame.ntap_bottom == pytest.approx(1.99)
+    print(f"frame: NMOS window {frame.nmos_window} um, PMOS window {frame.pmos_window} um, "
+          f"side legs {frame.side_setback} um in")
+    assert frame.nmos_window == pytest.approx(2.04)
+    assert frame.pmos_window == pytest.approx(2.04)
+    assert frame.ptap_top == pytest.approx(3.15)
+    assert frame.nwell_bottom == pytest.approx(3.39)
+    assert frame.ntap_top == pytest.approx(6.93)
+    assert frame.nwell_top == pytest.approx(7.17)
+    assert frame.nwell_step == pytest.approx(5.81)
+    assert frame.side_setback == pytest.approx(0.55)
 
 
-def test_value_at_its_rule_passes(tmp_path):
-    rules = load_text(tmp_path, replace(TABLE, "nmos_gate_spacing", "0.33"))
-    assert rules.ring.nmos_gate_spacing == pytest.approx(0.33)
+@pytest.mark.parametrize("group, key, entry", RULED, ids=[f"{g}.{k}" for g, k, _ in RULED])
+def test_value_one_step_under_its_rule_fails(tmp_path, group, key, entry):
+    load_text(tmp_path, replace(TABLE, group, key, entry["min"]))
+    under = round(entry["min"] - 0.005, 4)
+    name = f"{group}.{key}"
+    with pytest.raises(rule_table.RuleError, match=rf"{re.escape(name)}: value .* (is below|is not positive)"):
+        load_text(tmp_path, replace(TABLE, group, key, under))
 
 
-def test_value_5nm_under_its_rule_fails(tmp_path):
-    with pytest.raises(rule_table.RuleError, match=r"ring.nmos_gate_spacing.*below 0.33 of pSD.j"):
-        load_text(tmp_path, replace(TABLE, "nmos_gate_spacing", "0.325"))
+@pytest.mark.parametrize("group, key, entry", ENTRIES, ids=[f"{g}.{k}" for g, k, _ in ENTRIES])
+def test_missing_entry_fails(tmp_path, group, key, entry):
+    if key not in rule_table.REQUIRED.get(group, []):
+        pytest.fail(f"{group}.{key} is in the table but the loader never reads it")
+    with pytest.raises(rule_table.RuleError, match=rf"missing {group}\.{key}"):
+        load_text(tmp_path, drop(TABLE, group, key))
 
 
-def test_missing_key_fails(tmp_path):
-    text = re.sub(r"(?m)^setback = .*\n", "", TABLE)
-    with pytest.raises(rule_table.RuleError, match=r"missing ring.setback"):
-        load_text(tmp_path, text)
+@pytest.mark.parametrize("group, key, entry", ENTRIES, ids=[f"{g}.{k}" for g, k, _ in ENTRIES])
+def test_garbled_value_fails(tmp_path, group, key, entry):
+    with pytest.raises(rule_table.RuleError, match=rf"{group}\.{key}: value 'wide' is not a number"):
+        load_text(tmp_path, replace(TABLE, group, key, '"wide"'))
 
 
 def test_off_grid_value_fails(tmp_path):
     with pytest.raises(rule_table.RuleError, match=r"ring.width: value 0.302 is off the 0.005 um grid"):
-        load_text(tmp_path, TABLE.replace("[ring]\nwidth = { value = 0.30", "[ring]\nwidth = { value = 0.302"))
+        load_text(tmp_path, replace(TABLE, "ring", "width", "0.302"))
 
 
 def test_negative_value_fails(tmp_path):
-    text = TABLE.replace("setback = { value = 0.19", "setback = { value = -0.19")
-    with pytest.raises(rule_table.RuleError, match=r"ring.setback: value -0.19 is not positive"):
-        load_text(tmp_path, text)
+    with pytest.raises(rule_table.RuleError, match=r"nwell.kit_intrusion: value -0.3 is not positive"):
+        load_text(tmp_path, replace(TABLE, "nwell", "kit_intrusion", "-0.30"))
 
 
 def test_garbled_file_fails(tmp_path):
@@ -74,15 +105,28 @@ def test_entry_without_rule_or_source_fails(tmp_path):
         load_text(tmp_path, text)
 
 
-def test_nwell_edge_just_inside_nw_f_fails(tmp_path):
-    # the ptap ring top stays at 1.42 um, so an NWell edge at 1.655 um is 0.235 um away
-    rules = load_text(tmp_path, replace(TABLE, "edge", "1.655"))
-    with pytest.raises(rule_table.RuleError, match=r"NW.f"):
-        rule_table.frame(rules)
-    rules = load_text(tmp_path, replace(TABLE, "edge", "1.66"))
-    assert rule_table.frame(rules).ntap_bottom == pytest.approx(1.90)
+def test_kit_psd_just_past_psd_b_fails(tmp_path):
+    # the ptap ring's pSD stands 0.52 um in, so a kit pSD 0.21 um in leaves exactly pSD.b
+    rule_table.frame(load_text(tmp_path, replace(TABLE, "psd", "kit_intrusion", "0.21")))
+    with pytest.raises(rule_table.RuleError, match=r"pSD.b"):
+        rule_table.frame(load_text(tmp_path, replace(TABLE, "psd", "kit_intrusion", "0.215")))
+
+
+def test_kit_nwell_past_the_inset_fails(tmp_path):
+    # a kit NWell reaching past the stepped NWell edge would leave a notch under NW.b
+    rule_table.frame(load_text(tmp_path, replace(TABLE, "nwell", "kit_intrusion", "0.31")))
+    with pytest.raises(rule_table.RuleError, match=r"stepped NWell edge"):
+        rule_table.frame(load_text(tmp_path, replace(TABLE, "nwell", "kit_intrusion", "0.315")))
+
+
+def test_side_legs_follow_the_wider_rule(tmp_path):
+    # NW.f past the kit's NWell (0.30 + 0.24) or NW.e inside the inset (0.31 + 0.24)
+    assert rule_table.frame(rule_table.load()).side_setback == pytest.approx(0.55)
+    rules = load_text(tmp_path, replace(TABLE, "ring", "ptap_nwell_space", "0.26"))
+    assert rule_table.frame(rules).side_setback == pytest.approx(0.56)
 
 
 def test_finger_count_steps_just_past_a_whole_window():
-    assert rule_table.fingers(3.10, 0.31) == (10, 0.31)
-    assert rule_table.fingers(3.105, 0.31) == (11, 0.31)
+    assert finger_count(3.86, 1.93, 0.005) == (2, 1.93)
+    assert finger_count(3.865, 1.93, 0.005) == (3, 1.29)
+    assert finger_count(4.48, 1.93, 0.005) == (3, 1.495)

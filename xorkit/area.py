@@ -34,7 +34,7 @@ def ring_share(gds):
 
     activ, poly, boundary = region(layers.ACTIV), region(layers.GATPOLY), region(layers.PRBOUNDARY)
     if boundary.is_empty() or activ.is_empty():
-        raise AreaError(f"{path}: no prBoundary or no Activ")
+        raise AreaError(f"{gds}: no prBoundary or no Activ")
     devices = activ.interacting(poly & activ)
     taps = activ - devices
     stacks = db.Region()

@@ -19,12 +19,11 @@ class Ring:
         self.kind = kind
         self.polygon = polygon
         self.hole_count = polygon.holes()
-        self.holes = kdb.Region()
-        for n in range(self.hole_count):
-            self.holes.insert(kdb.Polygon(list(polygon.each_point_hole(n))))
+        self.holes = [kdb.Region(kdb.Polygon(list(polygon.each_point_hole(n)))) for n in range(self.hole_count)]
         self.contacts = contacts
         self.rails = rails
         self.gates = 0
+        self.holding = set()
 
 
 def micron(value, dbu):
@@ -117,17 +116,26 @@ def check_cell(layout, top, no_devices, out):
     if not no_devices and gates.is_empty():
         problems.append("GatPoly but no gates")
 
-    # place gates in rings
+    # place gates in holes
     for kind, device, _ in TAP_KINDS:
         device_gates = nmos if device == "NMOS" else pmos
         candidates = [ring for ring in rings if ring.kind == kind]
         for gate in device_gates.each():
             single = kdb.Region(gate)
-            holders = [ring for ring in candidates if not single.inside(ring.holes).is_empty()]
-            if not holders:
+            found = False
+            for ring in candidates:
+                for index, hole in enumerate(ring.holes):
+                    if not single.inside(hole).is_empty():
+                        ring.gates += 1
+                        ring.holding.add(index)
+                        found = True
+            if not found:
                 problems.append(f"{device} gate at {centre(gate.bbox(), dbu)} lies in no closed {kind} ring")
-            for ring in holders:
-                ring.gates += 1
+
+        # the frame holds every device of a type in one hole, so no leg parts two of them
+        holes = sum(len(ring.holding) for ring in candidates)
+        if holes > 1:
+            problems.append(f"{device} gates lie in {holes} holes; every {device} device belongs in one {kind} ring")
 
     # report rings
     for ring in rings:
