@@ -66,7 +66,8 @@ update-views: views
 
 # the ranking table from the last whole signoff run
 study: | venv
-	$(PY) -m xorkit.study --run "the signoff run of commit $$(git rev-parse --short HEAD)"
+	$(PY) -m xorkit.study --run "the signoff run of commit $$(git rev-parse --short HEAD)" \
+		--figures doc/frames/second.csv --first doc/frames/first.csv
 
 pytest: | venv
 	$(PY) -m pytest
