@@ -130,3 +130,42 @@ def test_finger_count_steps_just_past_a_whole_window():
     assert finger_count(3.86, 1.93, 0.005) == (2, 1.93)
     assert finger_count(3.865, 1.93, 0.005) == (3, 1.29)
     assert finger_count(4.48, 1.93, 0.005) == (3, 1.495)
+
+
+def kit_intrusions():
+    """Widest NWell and PMOS-band pSD past a side edge over the kit's cells, and the cells."""
+    import os
+    from pathlib import Path
+
+    import klayout.db as db
+
+    gds = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    widest = {"nwell": (0, set()), "psd": (0, set())}
+    for cell in layout.each_cell():
+        box = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()
+        if not cell.name.startswith("sg13g2_") or box.empty():
+            continue
+        band = db.Region(db.Box(box.left - 1000, 400, box.right + 1000, 3400))
+        for name, spec in (("nwell", (31, 0)), ("psd", (14, 0))):
+            shapes = db.Region(cell.begin_shapes_rec(layout.layer(*spec))) & band
+            if shapes.is_empty():
+                continue
+            reach = max(box.left - shapes.bbox().left, shapes.bbox().right - box.right)
+            if reach > widest[name][0]:
+                widest[name] = (reach, {cell.name})
+            elif reach == widest[name][0]:
+                widest[name][1].add(cell.name)
+    return {name: (reach / 1000, cells) for name, (reach, cells) in widest.items()}
+
+
+def test_kit_intrusions_match_the_kit_gds():
+    table = tomllib.loads(TABLE)
+    measured = kit_intrusions()
+    for group in ("nwell", "psd"):
+        reach, cells = measured[group]
+        entry = table[group]["kit_intrusion"]
+        print(f"{group}: widest {reach} um past an edge in {sorted(cells)}; table {entry['value']} um")
+        assert entry["value"] == pytest.approx(reach)
+        assert any(name in entry["source"] for name in cells)

@@ -3,13 +3,14 @@
 xorkit is a library of double-height, guard-ringed standard cells for the IHP SG13G2
 process (open PDK 0.3.0 under `$PDK_ROOT/ihp-sg13g2`). Its centre is a fast dual-rail
 XOR-XNOR for PRBS and parity paths on a radar chip, where the cells sit beside LNA and
-VCO blocks and every transistor stack is closed in its own tap ring.
+VCO blocks and every transistor is closed in a tap ring.
 
 Every cell is 7.56 um tall, two kit rows, on its own site `XorkitDoubleSite`
 (0.48 by 7.56 um). VSS runs on both outer Metal1 rails and VDD on the shared centre rail,
-so the cells place in a kit row pair beside single-height kit cells. Each NMOS stack sits
-in a closed ptap ring whose bottom leg is the tap strip under a VSS rail, and each PMOS
-stack in a closed ntap ring whose top leg is the tap strip under the VDD rail.
+so the cells place in a kit row pair beside single-height kit cells. Every NMOS device of a
+cell sits in one ptap ring in the lower half, whose bottom leg is the tap strip under the
+lower VSS rail, and every PMOS device sits in one ntap ring in the upper half, whose bottom
+leg is the tap strip under the VDD rail.
 
 ## Quick start
 
@@ -61,45 +62,58 @@ derived from the rule table, never typed into the cell.
 
 The frame and the rings come from one rule table, `tech/rules.toml`. Each value names the
 rule and section of the kit's document "SG13G2 Layout Rules" that it rests on, or the kit
-row that it matches. `xorkit/rules.py` loads it and stops on a missing key, a value that
-is not positive, off the 5 nm grid or below its rule, and a garbled file.
+row or kit cell that it matches. `xorkit/rules.py` loads it, stops on a missing key, a
+value that is not positive, off the 5 nm grid or below its rule, and a garbled file, and
+derives the frame below.
 
-| Region of the lower half (the upper half mirrors it about y = 3.78) | y from (um) | y to (um) |
+| Region (y from the lower VSS rail centre) | y from (um) | y to (um) |
 | --- | --- | --- |
 | VSS tap strip, bottom leg of the ptap ring | -0.15 | 0.15 |
-| NMOS Activ | 0.48 | 0.79 |
-| ptap ring top leg | 1.12 | 1.42 |
-| NWell (to 5.81) | 1.75 | |
-| ntap ring bottom leg | 1.99 | 2.29 |
-| PMOS Activ | 2.62 | 3.30 |
-| VDD tap strip, top leg of the ntap ring | 3.63 | 3.93 |
+| NMOS window | 0.48 | 2.52 |
+| ptap ring top leg | 2.85 | 3.15 |
+| NWell | 3.39 | 7.17 |
+| VDD tap strip, bottom leg of the ntap ring | 3.63 | 3.93 |
+| PMOS window | 4.26 | 6.30 |
+| ntap ring top leg | 6.63 | 6.93 |
+| upper VSS tap strip, no ring | 7.41 | 7.71 |
 
-The ring side legs are 0.19 um in from the cell edges. Gate contacts sit inside the rings
-beside the Activ, at the left end of a stack (and at the right end for a second gate). The
-PCells `MosStack` and `DoubleFrame` in `xorkit/pcells.py` are PCellDeclarationHelper
-classes of the KLayout library "xorkit"; they read only the rule table.
+The side legs of both rings stand 0.55 um in from the cell edges. A kit cell beside the
+lower row brings its NWell up to 0.30 um into the cell (sg13g2_dlhq_1, sg13g2_slgcp_1),
+and the ptap legs keep NW.f from it. The NWell reaches 0.24 um past the side edges up to
+y = 5.81, where it merges with the NWell of a flipped kit cell in the upper row, and keeps
+0.31 um inside the edges above that, so that a kit NMOS beside it keeps NW.d and two
+abutted xorkit cells leave an NW.b notch. The ntap legs sit NW.e inside it.
 
-A signal that is used in both halves cannot cross the VDD rail on Metal1 or poly, so the
-halves are joined by a short vertical Metal2 strap over the rail. The NMOS window holds
-one row of contacts and leaves no room for Metal1 below the devices, so a multi-finger
-device between two signals cannot be wired on Metal1 alone. Each half of the XOR cells
-therefore has a channel (`xorkit/channel.py`): Metal1 stubs run from the diffusion
-columns and gate contacts to horizontal Metal2 tracks between the rings, and the track
-order is chosen so that every pair of Metal1 pieces keeps M1.b. The LEF shows all Metal2
-as obstruction, and each Metal1 piece of a signal that carries Metal1.pin is a pin shape.
-The two VSS rails of a cell are separate pieces, joined by the level above
-(`joined = ["VSS"]`).
+A gate contact sits above or below its finger's Activ inside the ring, so one stack holds
+any number of devices with shared or broken diffusion. A finger holds at most 1.93 um
+with its contact above, and 1.66 um in a stack with contacts on both sides. The PCells
+`MosStack` and `DoubleFrame` in `xorkit/pcells.py` are PCellDeclarationHelper classes of
+the KLayout library "xorkit"; they read only the rule table. A device that does not fit
+its window stops the build with the cell, the device and its width named.
 
-Because every strap crosses the VDD rail on Metal2, a block that drops power-grid via
-stacks onto the VDD rails of xorkit rows must keep them off the straps (see the design
-review, X6).
+Every net that joins an NMOS terminal and a PMOS terminal crosses the VDD rail on a short
+vertical Metal2 strap with a Via1 on Metal1 in each ring's hole. The LEF shows all
+Metal2 as obstruction, and each signal pin is Metal1 with at least two Metal2 access
+points clear of it. Because the straps cross the VDD rail, a block that drops power-grid
+via stacks onto the VDD rails of xorkit rows must keep them off the straps (see the
+design review, X6). The two VSS rails of a cell are separate pieces, joined by the level
+above (`joined = ["VSS"]`).
+
+The second frame has no tap leg that two rings share inside a cell. Two abutted cells
+share only the tap strips, and a cut through a strip under either cell's ring opens that
+ring. The ring check also holds every NMOS gate of a cell in one hole and every PMOS gate
+in one hole, as the frame draws them, so a leg parting two holes of one ring would fail
+the check before any cut.
 
 xk_fill_1 draws its strip pSD 0.11 um past each side edge, because a one-site strip of the
 kit's size is under pSD.k and a taller strip would come within pSD.j of the next row's
 NMOS gates. It also carries the kit's PMOS-band pSD across itself, as the kit's own fill
-does, so that kit cells on both sides stay clean.
+does, so that kit cells on both sides stay clean. It is too narrow for the NWell above the
+kit's upper-row band, so its NWell ends at y = 5.81.
 
 Each generator `cells/CELL/layout.py` writes `build/gds/CELL.gds`, flattened to one cell.
+Device widths and finger counts come from the cell's schematic and the rule table, never
+typed into the generator.
 
 ## Views
 
