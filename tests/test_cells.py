@@ -6,7 +6,7 @@ import pytest
 
 from xorkit import ROOT, catalog, lef, pcells, rules as rule_table
 
-BUILT = ["xk_fill_1", "xk_inv_4"]
+BUILT = ["xk_fill_1", "xk_inv_4", "xk_xorxnor2_kim22_1"]
 
 
 def generator(name):
@@ -218,3 +218,18 @@ def test_antenna_gate_area_of_the_inverter_by_hand(built):
     assert cell["antenna"]["Y"][0] == 0 and cell["antenna"]["Y"][1] > 0
     text = "\n".join(lef.macro(cell))
     assert "ANTENNAGATEAREA 0.9678 LAYER Metal1 ;" in text
+
+
+def test_stack_gaps():
+    rules = rule_table.load()
+    nets = ["VSS", "Y|Y", "VSS"]
+    tight = pcells.StackPlan(rules, "nmos", ["A", "A"], nets)
+    wide = pcells.StackPlan(rules, "nmos", ["A", "A"], nets, gaps=[0.45])
+    assert tight.gaps == [rules.activ.space]
+    # the second piece moves by the extra space, the first stays
+    assert wide.pieces[0] == tight.pieces[0]
+    assert wide.pieces[1][0] == pytest.approx(tight.pieces[1][0] + 0.45 - rules.activ.space)
+    with pytest.raises(pcells.StackError, match="under Act.b"):
+        pcells.StackPlan(rules, "nmos", ["A", "A"], nets, gaps=[0.2])
+    with pytest.raises(pcells.StackError, match="1 gaps for 0 diffusion breaks"):
+        pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], gaps=[0.45])

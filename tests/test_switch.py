@@ -8,7 +8,7 @@ import tomllib
 import pytest
 
 from conftest import PENDING, miss
-from xorkit import ROOT
+from xorkit import ROOT, pcells, rules as rule_table
 from xorkit.switch import (
     DEGRADED,
     STRONG,
@@ -34,7 +34,13 @@ XOR_CELLS = {
     "xor2tg": "xk_xor2tg_1",
 }
 INV_1_WIDTH = {"0": 0.74, "1": 1.12}
-FINGER_LIMIT = {"nmos": 0.31, "pmos": 0.68}
+
+
+@functools.cache
+def finger_limit(kind):
+    """Widest finger that the frame's window holds for a device with its gate contact on one side."""
+    rail = "VSS" if kind == "nmos" else "VDD"
+    return pcells.StackPlan(rule_table.load(), kind, ["A"], [rail, "Y"]).widths[0]
 
 
 def netlist_path(cell):
@@ -198,7 +204,7 @@ def test_kit_form(short):
         assert device.body == rail, f"{short} {device.name}: body on {device.body}, not {rail}"
         assert abs(device.param("l") - 0.13e-6) < 1e-12, f"{short} {device.name}: l is not 0.13u"
         finger = device.param("w") * 1e6 / device.param("ng")
-        assert finger <= FINGER_LIMIT[device.kind] + 1e-9, f"{short} {device.name}: {finger:.3f} um fingers"
+        assert finger <= finger_limit(device.kind) + 1e-9, f"{short} {device.name}: {finger:.3f} um fingers"
 
 
 # model behaviour

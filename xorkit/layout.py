@@ -105,7 +105,7 @@ class CellBuilder:
                   "devices": ",".join(plan.devices), "span": self.span,
                   "start": -1.0 if options.get("start") is None else options["start"],
                   "bottom": -1.0 if options.get("bottom") is None else options["bottom"],
-                  "cell_name": self.name}
+                  "gaps": ",".join(f"{g:g}" for g in plan.gaps), "cell_name": self.name}
         variant = self.layout.create_cell("MosStack", "xorkit", params)
         if variant is None:
             raise RuntimeError("the xorkit library has no MosStack")

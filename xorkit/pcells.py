@@ -21,10 +21,11 @@ class StackPlan:
     gates holds the gate net of each finger and diffusions the net of each diffusion between
     and beside them: a net is contacted, '-' is an uncontacted shared diffusion, and 'L|R'
     breaks the Activ between a contacted L and a contacted R. Each finger has a width and a
-    gate contact above ('up') or below ('down') the Activ, inside the ring."""
+    gate contact above ('up') or below ('down') the Activ, inside the ring. gaps, where given,
+    holds the Activ space of each break in turn, at least Act.b."""
 
     def __init__(self, rules, kind, gates, diffusions, widths=None, pads=None, span=0.0,
-                 start=None, bottom=None, devices=None, cell=""):
+                 start=None, bottom=None, devices=None, cell="", gaps=None):
         if kind not in ("nmos", "pmos"):
             raise StackError(f"{cell}: unknown device type {kind!r}")
         if not gates:
@@ -42,10 +43,18 @@ class StackPlan:
         for side in pads:
             if side not in ("up", "down"):
                 raise StackError(f"{cell}: gate contact side {side!r} is neither up nor down")
+        breaks = sum("|" in net for net in diffusions)
+        gaps = [rules.activ.space] * breaks if not gaps else [round(g, 4) for g in gaps]
+        if len(gaps) != breaks:
+            raise StackError(f"{cell}: {len(gaps)} gaps for {breaks} diffusion breaks")
+        for gap in gaps:
+            if gap < rules.activ.space - 1e-9:
+                raise StackError(f"{cell}: a break of {gap} um is under Act.b")
 
         frame = rule_table.frame(rules)
         self.rules, self.kind, self.cell = rules, kind, cell
         self.gates, self.diffusions, self.pads, self.devices = list(gates), list(diffusions), pads, devices
+        self.gaps = gaps
         ring, gate, contact, m1 = rules.ring, rules.gate, rules.contact, rules.metal1
 
         # heights of the ring, its hole and the device window
@@ -117,7 +126,7 @@ class StackPlan:
                 self.column_fingers.append((index - 1, None))
                 x += contact.size + contact.activ_enclosure
                 self.pieces[-1][1] = round(x, 4)
-                x += rules.activ.space
+                x += gaps[len(self.pieces) - 1]
                 self.pieces.append([round(x, 4), None, None])
                 x += contact.activ_enclosure
                 self.columns.append((right, round(x, 4)))
@@ -291,6 +300,8 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("start", self.TypeDouble, "Activ left edge from the ring's outer edge (-1: tightest)",
                    default=-1.0)
         self.param("bottom", self.TypeDouble, "Activ bottom in um (-1: lowest)", default=-1.0)
+        self.param("gaps", self.TypeString, "Activ space of each break in um, comma separated (empty: Act.b)",
+                   default="")
         self.param("cell_name", self.TypeString, "Cell named in errors", default="")
 
     def display_text_impl(self):
@@ -303,7 +314,7 @@ class MosStack(db.PCellDeclarationHelper):
         return StackPlan(rule_table.load(), self.kind, self.gates.split(","), self.diffusions.split(","),
                          listed(self.widths, float), listed(self.pads), self.span,
                          None if self.start < 0 else self.start, None if self.bottom < 0 else self.bottom,
-                         listed(self.devices), self.cell_name)
+                         listed(self.devices), self.cell_name, listed(self.gaps, float))
 
     def produce_impl(self):
         self.plan().draw(self.layout, self.cell)
