@@ -180,6 +180,15 @@ def test_narrow_frame_keeps_its_nwell_to_the_kit_band():
     assert len(three) == 2 and three[1][0] == pytest.approx(0.31) and three[1][2] == pytest.approx(1.13)
 
 
+def test_fill_carries_the_kit_rows_nwell():
+    # two one-site fills between kit cells left a 0.48 um NW.b notch under the kit row's band
+    rules = rule_table.load()
+    device_frame = pcells.FramePlan(rules, 2).nwell()
+    fill = pcells.FramePlan(rules, 1, bridge=True).nwell()
+    assert device_frame[0][1] == pytest.approx(3.39)
+    assert fill == [(-0.24, 1.75, 0.72, 5.81)]
+
+
 def test_lef_fails_on_a_missing_gds(tmp_path):
     with pytest.raises(lef.LefError, match="no GDS"):
         lef.read_cell(tmp_path / "none.gds")

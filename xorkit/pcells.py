@@ -345,12 +345,15 @@ class FramePlan:
 
     def nwell(self):
         """NWell boxes: the kit's upper-row band across the side edges, and above it a part that
-        keeps its inset from the edges, where the cell is wide enough for NW.a."""
+        keeps its inset from the edges, where the cell is wide enough for NW.a. A cell with no
+        devices carries the kit's lower-row band as well, so that kit cells on both sides of a
+        narrow fill leave no NW.b notch."""
         rules, frame = self.rules, self.frame
         overhang = rules.nwell.overhang
-        boxes = [(-overhang, frame.nwell_bottom, self.width + overhang, frame.nwell_step)]
+        bottom = rules.nwell.edge if self.bridge else frame.nwell_bottom
+        boxes = [(-overhang, bottom, self.width + overhang, frame.nwell_step)]
         inset = rules.nwell.edge_inset
-        if self.width - 2 * inset >= 2 * inset - 1e-9:
+        if not self.bridge and self.width - 2 * inset >= 2 * inset - 1e-9:
             boxes.append((inset, frame.nwell_step, self.width - inset, frame.nwell_top))
         return boxes
 
@@ -402,7 +405,7 @@ class DoubleFrame(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("sites", self.TypeInt, "Width in sites", default=1)
-        self.param("bridge", self.TypeBoolean, "Kit PMOS-band pSD across a cell with no devices",
+        self.param("bridge", self.TypeBoolean, "Kit row bands of NWell and pSD across a cell with no devices",
                    default=False)
 
     def display_text_impl(self):
