@@ -139,6 +139,19 @@ def test_widest_finger_fits_and_one_step_more_fails(kind):
                          cell="xk_test")
 
 
+@pytest.mark.parametrize("pads, least", [(["up"], 0.37), (["up", "down"], 0.44)])
+def test_narrowest_finger_beside_gate_contacts(pads, least):
+    rules = rule_table.load()
+    count = len(pads)
+    gates, nets = ["A", "B"][:count], ["X", "Y", "Z"][:count + 1]
+    plan = pcells.StackPlan(rules, "nmos", gates, nets, widths=[least] * count, pads=pads)
+    assert plan.widths[0] == pytest.approx(least)
+    with pytest.raises(pcells.StackError, match=rf"xk_test: device N1 is {least - 0.005:.3f} um wide, "
+                                                 rf"under the {least:.3f} um"):
+        pcells.StackPlan(rules, "nmos", gates, nets, widths=[least - 0.005] * count, pads=pads,
+                         devices=["N1", "N2"][:count], cell="xk_test")
+
+
 def test_pads_on_both_sides_narrow_the_window():
     rules = rule_table.load()
     both = pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], pads=["up", "down"])

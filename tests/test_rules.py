@@ -99,8 +99,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_entry_without_rule_or_source_fails(tmp_path):
-    text = TABLE.replace('rule = "M1.a", section = "5.16 Metal1", min = 0.16 }',
-                         'section = "5.16 Metal1", min = 0.16 }', 1)
+    text = TABLE.replace('rule = "M1.d / site width", section = "5.16 Metal1", min = 0.19 }',
+                         'section = "5.16 Metal1", min = 0.19 }', 1)
     with pytest.raises(rule_table.RuleError, match=r"rail.width: the entry names no rule"):
         load_text(tmp_path, text)
 

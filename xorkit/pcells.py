@@ -173,9 +173,14 @@ class StackPlan:
         for (left, right), (_, cx) in zip(self.column_fingers, self.columns):
             width = self.piece_width(cx)
             sides = {pads[i] for i in (left, right) if i is not None}
-            y0 = self.bottom + (self.pad_margin if "down" in sides else contact.activ_enclosure)
-            y1 = self.bottom + width - (self.pad_margin if "up" in sides else contact.activ_enclosure)
-            self.contacts_y.append(contact_span(rules, y0, y1, cell))
+            low = self.pad_margin if "down" in sides else contact.activ_enclosure
+            high = self.pad_margin if "up" in sides else contact.activ_enclosure
+            need = round(contact.size + low + high, 4)
+            if width < need - 1e-9:
+                name = devices[left if left is not None else right]
+                raise StackError(f"{cell}: device {name} is {width:.3f} um wide, under the {need:.3f} um "
+                                 f"that a diffusion contact beside its gate contacts needs")
+            self.contacts_y.append(contact_span(rules, self.bottom + low, self.bottom + width - high, cell))
 
     @property
     def activ_y(self):
