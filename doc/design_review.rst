@@ -256,3 +256,102 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - benches/fo4.sp prints both second methods; counting the charge over all the time
        each input is high agrees within 0.5% (191.2 fJ).
      - benches/fo4.sp.
+
+Review of the second frame
+--------------------------
+
+The second frame (every NMOS device of a cell in one ptap ring below the VDD rail, every
+PMOS device in one ntap ring above it) was reviewed in the plan as S1 to S3. After it was
+built, one fresh reviewer got the specification and the change alone, drew xk_inv_4 and
+xk_fill_1 beside all 84 kit cells in both rows and four orientations (4,048 cases), beside
+and above themselves, and ran both of the kit's decks, which found no error in the frame.
+That review gave S4 to S9. S10 was found by signoff while the cells were built, and S11
+by a random draw of ring gaps on the first frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With the ptap side legs 0.50 um in, a kit cell in the lower row whose NWell reaches
+       0.29 or 0.30 um past its edge (sg13g2_o21ai_1, sg13g2_dlhq_1, sg13g2_slgcp_1) broke
+       NW.f in sg13g2_maximal.drc, and the abutment check laid none of them.
+     - serious
+     - The rule table holds the widest kit NWell intrusion (0.30 um, sg13g2_dlhq_1 and
+       sg13g2_slgcp_1) beside the frame's 0.24 um overhang, and the side legs stand 0.55 um
+       in. sg13g2_o21ai_1 and sg13g2_dlhq_1 are in library.abuts.
+     - signoff abutment with both in library.abuts; tests/test_rules.py measures the
+       widest intrusions from the kit's GDS against the table.
+   * - S2
+     - An X1 PMOS pair in series needs 2.24 um a device, over the 1.93 um that one finger
+       holds with its gate contact, so xk_xor2_1 is at least 14 sites.
+     - minor
+     - Two fingers for the series pull-ups of xk_xor2_1.
+     - The drawn cells' area_um2 in signoff (the frame comparison in the study).
+   * - S3
+     - Ten cells at three corners were estimated at 60 to 100 minutes of CI on 2 cores.
+     - serious
+     - CI is timed on 2 cores with a budget per step.
+     - doc/runtime.rst, from a run restricted to two cores.
+   * - S4
+     - At the commit that brought the frame, both XOR generators and the Metal2 channel
+       still called builder methods that the frame had removed, so ``make cells`` stopped.
+     - serious
+     - Both XOR cells were redrawn on the frame before the change was submitted, and the
+       channel was removed with the last cell that used it.
+     - ``make`` in CI.
+   * - S5
+     - At the same commit the rule, cell and channel tests still expected the first frame
+       (15 failures).
+     - serious
+     - The tests were rewritten for the second frame: windows of 2.04 um, side legs 0.55 um
+       in, the derived checks on the kit's intrusions, and every rule entry one grid step
+       under its rule.
+     - ``make pytest`` in CI.
+   * - S6
+     - The committed LEF and Liberty still described the first frame's xk_inv_4.
+     - serious
+     - Every view was rebuilt from the new layouts and committed.
+     - signoff rebuilt.
+   * - S7
+     - A finger narrower than the contacts beside its gate contact need (0.37 um with a
+       contact on one side, 0.44 um with contacts on both) stopped with "a diffusion span
+       holds no contact", naming no device or width.
+     - minor
+     - StackPlan checks each diffusion beside a gate contact and names the cell, the
+       device, its width and the width it needs.
+     - tests/test_cells.py, at each limit and one grid step under it.
+   * - S8
+     - The README still described the mirrored halves of the first frame.
+     - minor
+     - The README describes the second frame.
+     - Read before the change was submitted.
+   * - S9
+     - With the rail at its table minimum of 0.16 um (M1.a), a one-site rail is 0.077 um2,
+       and sg13g2_maximal.drc reported M1.d three times on xk_fill_1.
+     - minor
+     - The rail width's minimum is M1.d over one site width (0.19 um).
+     - tests/test_rules.py (every entry one grid step under its rule fails).
+   * - S10
+     - Two xk_fill_1 side by side between kit cells in the lower row left 0.48 um of no
+       NWell between the kit cells' bands, an NW.b notch, because the frame's NWell starts
+       at y = 3.39. Found by signoff's abutment check.
+     - serious
+     - A cell with no devices carries the kit row's NWell band from y = 1.75.
+     - signoff abutment; tests/test_cells.py checks the fill's NWell.
+   * - S11
+     - The ring check passed a cut through a leg that parts two holes of one ring, because
+       every gate still lay in a closed ring. A random draw of 40 gaps on the first frame's
+       cells left 4 such cuts, each through the VDD strip between two ntap rings or a leg
+       between neighbouring stacks.
+     - serious
+     - The second frame has no such leg inside a cell, and the ring check holds every
+       NMOS gate of a cell in one hole and every PMOS gate in one hole, so a layout with a
+       parting leg fails before any cut.
+     - tests/test_ring_check.py: a parting leg fails, cuts through the shared strips of an
+       abutted pair open the ring above them, and a cut between the pair opens none.
