@@ -54,9 +54,9 @@ Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
 library is listed in `signoff/pending` until it is built.
 
-xk_inv_4 has five NMOS fingers of 0.31 um and four PMOS fingers of 0.68 um in each half
-(3.10 um and 5.44 um in all, against 2.96 um and 4.48 um for X4). The finger counts are
-derived from the rule table, never typed into the cell.
+xk_inv_4 has two NMOS fingers of 1.48 um and three PMOS fingers of 1.495 um (2.96 um and
+4.485 um, against 2.96 um and 4.48 um for X4). The finger counts and widths are derived
+from the rule table, never typed into the cell.
 
 ## Layout
 
@@ -160,8 +160,8 @@ slew and 0.0234 pF load, and a split arc's default is written with `ifnone`.
 
 | Command | What it does |
 | --- | --- |
-| `make ringcheck` | `python -m xorkit.ring_check` on every built cell: each NMOS gate lies in a hole of a closed ptap ring and each PMOS gate in a hole of a closed ntap ring, and each ring is contacted and tied through Metal1 to its rail |
-| `make pytest` | the tests of the rule table, the PCells, the channel, the LEF writer, the ring check, the switch-level model and the load counts |
+| `make ringcheck` | `python -m xorkit.ring_check` on every built cell: each NMOS gate lies in a hole of a closed ptap ring and each PMOS gate in a hole of a closed ntap ring, all NMOS gates of a cell share one hole and all PMOS gates another, and each ring is contacted and tied through Metal1 to its rail |
+| `make pytest` | the tests of the rule table, the PCells, the LEF writer, the ring check, the switch-level model, the load counts, the characteriser and the study tables |
 | `python -m xorkit.switch CELL.spice` | switch-level states of a netlist for every input vector |
 | `python -m xorkit.critical_path CELL.spice ...` | gate loads on the critical path, and with `--extracted` the extracted wiring on each node |
 | `python -m xorkit.area CELL ...` | the area table of doc/study.rst from signoff's report |
@@ -177,7 +177,7 @@ listed as a `[[fault]]` entry in `signoff/xorkit.toml`.
 | Fault | Patch | Must fail |
 | --- | --- | --- |
 | a 5 nm gap in the top leg of every ptap ring | tests/faults/ring_gap.patch | `make ringcheck`, with "lies in no closed ptap ring" |
-| P3 and N3 deleted from xk_xorxnor2_kim22_1, in schematic and layout | tests/faults/p3n3_deleted.patch | signoff logic (X is degraded at AB = 00 and 01); the swing row comes with its bench |
+| P3 and N3 deleted from xk_xorxnor2_kim22_1, in schematic and layout | tests/faults/p3n3_deleted.patch | signoff logic (X is degraded at AB = 00 and 01), and the swing row `swing_kim22_x_low` |
 | the inverted-A node cut between the input inverter and N2, in schematic and layout | tests/faults/inverted_a_cut.patch | signoff logic (X stays high at AB = 11) |
 
 A circuit fault's build remakes only that cell's GDS, because a degraded cell cannot be
@@ -190,8 +190,10 @@ The benches in `benches/` run as `[[bench]]` entries of signoff on the extracted
 energy, PDP and EDP at FO4), the toggle-rate search (`python -m xorkit.toggle`, at the
 typical corner) and `critical_path` (the gate load against extracted wiring). The kit's
 sg13g2_xor2_1 runs in the same benches. `make study` writes the ranking table
-`doc/ranking.rst` from the values of the last whole signoff run, without simulating again;
-`doc/study.rst` discusses the results.
+`doc/ranking.rst` from the values of the last whole signoff run, without simulating again.
+It also saves that run's figures of the frame comparison in `doc/frames/second.csv` and
+puts them beside those of the first frame (`doc/frames/first.csv`, saved from the signoff
+run of commit f45d9f6) in `doc/frames.rst`. `doc/study.rst` discusses the results.
 
 ## Demonstrator block
 
