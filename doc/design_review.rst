@@ -203,18 +203,18 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        lvs.
      - serious
      - The rule table asks 0.23 um between Via1 cuts (V1.b plus one grid step), and the
-       channel's tracks are at least 0.42 um apart.
-     - signoff lvs on xk_xor2_1; tests/test_channel.py checks the track pitch.
+       generators keep their straps at least 0.42 um apart.
+     - signoff lvs on every cell.
    * - X8
      - In the 0.31 um NMOS window a contacted column leaves no room for Metal1 below the
        devices, so the two signal nets of a multi-finger device (N2 of the section III
        cell, the series pairs of xk_xor2_1) cannot both be wired on Metal1: their columns
        interleave.
      - serious
-     - Each half routes on a Metal2 channel between the rings (Metal1 stubs to horizontal
-       Metal2 tracks); the LEF shows all Metal2 as obstruction.
-     - signoff drc, lvs and lef on both XOR cells; tests/test_channel.py; the routed
-       block will show whether the obstructions leave the router enough Metal2.
+     - On the first frame each half routed on a Metal2 channel between the rings. The
+       second frame's window holds a device in one finger with room for Metal1 tracks, so
+       the channel was removed with it.
+     - signoff drc, lvs and lef on both XOR cells; the routed block.
    * - X9
      - The Metal2 channel adds more capacitance than the gates it serves. Extracted
        wiring on the inverted-A node of xk_xorxnor2_kim22_1 is 7.30 fF against 1.59 fF of
@@ -223,19 +223,19 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        164 ps with the wiring and 89 ps without it (sg13g2_xor2_1 in the same bench: 110
        ps). Found by the review of the channel, with Magic extraction and ngspice.
      - serious
-     - Not fixed yet: spread the tracks over the whole window, keep nets that switch
-       against each other off neighbouring tracks, and join short two-stub links on
-       Metal1. The study reports delays on the extracted netlists, so the figures will
-       show the cost until then.
-     - Pending ``todo:perf:channel_cap``; the fo4 and toggle benches measure the cost
-       (doc/study.rst).
+     - The second frame holds every NMOS device in one ring and every PMOS device in
+       another, so the cells join their devices on Metal1 in each half and cross the VDD
+       rail on straight Metal2 straps; the channel is gone. The extracted wiring on the
+       inverted-A node is 3.37 fF and on X 4.81 fF.
+     - The critical_path bench in signoff (the frame comparison in the study).
    * - X10
      - Two stubs 0.42 um apart give a Metal2 track of 0.71 by 0.20 um, under Mn.d
        (0.144 um2). The built cells were clean only because their closest stubs were
        0.435 um apart. Found by the review of the channel on a drawn case.
      - minor
-     - The channel lengthens every track to Mn.d.
-     - tests/test_channel.py draws two stubs 0.42 um apart and checks the track area.
+     - The channel lengthened every track to Mn.d; the second frame has no channel, and
+       its straps cross the VDD rail, which makes each longer than Mn.d asks.
+     - signoff drc on every cell.
    * - X11
      - The LEF carries no ANTENNAGATEAREA or ANTENNADIFFAREA, and all Metal2 inside a cell
        is an obstruction, so OpenROAD's antenna check cannot see xorkit gates. The cells'
