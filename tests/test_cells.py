@@ -6,7 +6,7 @@ import pytest
 
 from xorkit import ROOT, catalog, lef, pcells, rules as rule_table
 
-BUILT = ["xk_fill_1", "xk_inv_4", "xk_xorxnor2_kim22_1"]
+BUILT = ["xk_fill_1", "xk_inv_4", "xk_xorxnor2_kim22_1", "xk_xor2_1"]
 
 
 def generator(name):
@@ -255,3 +255,48 @@ def test_stack_gaps():
         pcells.StackPlan(rules, "nmos", ["A", "A"], nets, gaps=[0.2])
     with pytest.raises(pcells.StackError, match="1 gaps for 0 diffusion breaks"):
         pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], gaps=[0.45])
+
+
+def test_given_centres_move_terminals_and_refuse_too_close():
+    rules = rule_table.load()
+    tight = pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], pads=["up", "down"])
+    centres = [1.0, 1.42, 1.84, 2.26]
+    plan = pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], centres=centres, pads=["up", "down"])
+    assert plan.column_x(0) == pytest.approx(1.0) and plan.column_x(1) == pytest.approx(2.26)
+    assert plan.finger_centre(1) == pytest.approx(1.84)
+    assert plan.pieces[0][0] == pytest.approx(1.0 - 0.15) and plan.pieces[0][1] == pytest.approx(2.26 + 0.15)
+    # the two gates on an uncontacted diffusion need 0.395 um, one grid step less fails
+    gap = tight.finger_centre(1) - tight.finger_centre(0)
+    print(f"tightest gate pitch on an uncontacted diffusion: {gap:.3f} um")
+    short = [1.0, 1.42, round(1.42 + gap - 0.005, 4), 2.5]
+    with pytest.raises(pcells.StackError, match="closer than the rules allow"):
+        pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], centres=short, pads=["up", "down"])
+    with pytest.raises(pcells.StackError, match="3 centres for 4"):
+        pcells.StackPlan(rules, "nmos", ["A", "B"], ["X", "-", "Y"], centres=centres[:3], pads=["up", "down"])
+
+
+def plan_margin(rules):
+    return pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"]).pad_margin
+
+
+def test_clear_side_moves_every_contact_off_that_side():
+    rules = rule_table.load()
+    # a finger of 0.44 um leaves its one contact 0.105 um over the Activ's lower edge
+    plain = pcells.StackPlan(rules, "pmos", ["A"], ["VDD", "Y"], pads=["up"], widths=[0.44])
+    clear = pcells.StackPlan(rules, "pmos", ["A"], ["VDD", "Y"], pads=["up"], widths=[0.44], clear=["down"])
+    low = [plan.contacts_y[0][0] - 0.08 - plan.bottom for plan in (plain, clear)]
+    print(f"lowest contact edge over the Activ: {low[0]:.3f} um plain, {low[1]:.3f} um clear")
+    assert low[0] < plan_margin(rules) - 1e-9 <= low[1] + 1e-9
+    with pytest.raises(pcells.StackError, match="clear side 'left'"):
+        pcells.StackPlan(rules, "pmos", ["A"], ["VDD", "Y"], clear=["left"])
+
+
+def test_ties_contact_the_side_legs_within_lu_d():
+    rules = rule_table.load()
+    plan = pcells.StackPlan(rules, "nmos", ["A"], ["VSS", "Y"], ties=True)
+    ys = plan.leg_contacts()
+    print(f"side leg contacts at {ys}")
+    # the first clears the strip contact by Cnt.b, the last sits in the top leg
+    assert ys[0] >= 0.34 - 1e-9
+    assert ys[-1] == pytest.approx(plan.ring_y[1] - 0.07 - 0.08)
+    assert all(b - a == pytest.approx(0.48) for a, b in zip(ys, ys[1:]))

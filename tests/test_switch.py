@@ -303,3 +303,31 @@ def test_command_fails_on_garbled_netlist():
                          capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 2
     assert "switch_garbled.spice:5:" in run.stderr
+
+
+# drive of a network of paths
+
+def test_parallel_pairs_add_and_report_the_stronger_pair():
+    # two series pairs: 1/(1/1.12 + 1/1.12) + 1/(1/2.24 + 1/2.24) = 0.56 + 1.12 um
+    result = evaluate(read_netlist(ROOT / "tests" / "cases" / "switch_parallel_pairs.spice"), {"A": 0})
+    width, devices, start = strongest_path(result, "X")
+    print(f"X through {devices} from {start}: {width:.3f} um")
+    assert width == pytest.approx(1.68)
+    assert sorted(devices) == ["P3", "P4"] and start == "VDD"
+
+
+def test_bridge_width_by_hand():
+    # node potentials with X at 1 and VDD at 0: M1 = 0.4, M2 = 0.6, so the current out of X
+    # is 1 * (1 - 0.4) + 2 * (1 - 0.6) = 1.4
+    result = evaluate(read_netlist(ROOT / "tests" / "cases" / "switch_bridge.spice"), {"A": 0})
+    width, _, _ = strongest_path(result, "X")
+    assert width == pytest.approx(1.4)
+
+
+def test_both_pairs_of_xor2_meet_inv_1():
+    # either series pair of xk_xor2_1's pull-up alone is half of X1; both together meet it
+    netlist = read_netlist(netlist_path("xk_xor2_1"))
+    pairs = [device for device in netlist.devices if device.name in ("P4B", "P3B")]
+    assert len(pairs) == 2 and all(abs(d.param("w") - 1.12e-6) < 1e-12 for d in pairs)
+    width, _, _ = strongest_path(evaluate(netlist, {"A": 1, "B": 0}), "X")
+    assert width == pytest.approx(1.12)

@@ -99,13 +99,18 @@ class CellBuilder:
         x = self.frame.side_setback
         if options.get("start") is not None:
             options["start"] = round(options["start"] - x, 4)
+        if options.get("centres") is not None:
+            options["centres"] = [round(c - x, 4) for c in options["centres"]]
         plan = self.plan(kind, gates, diffusions, span=self.span, **options)
         params = {"kind": kind, "gates": ",".join(gates), "diffusions": ",".join(diffusions),
                   "widths": ",".join(f"{w:g}" for w in plan.widths), "pads": ",".join(plan.pads),
                   "devices": ",".join(plan.devices), "span": self.span,
                   "start": -1.0 if options.get("start") is None else options["start"],
                   "bottom": -1.0 if options.get("bottom") is None else options["bottom"],
-                  "gaps": ",".join(f"{g:g}" for g in plan.gaps), "cell_name": self.name}
+                  "gaps": ",".join(f"{g:g}" for g in plan.gaps),
+                  "centres": ",".join(f"{c:g}" for c in options.get("centres") or []),
+                  "ties": bool(options.get("ties")), "clear": ",".join(options.get("clear") or ()),
+                  "cell_name": self.name}
         variant = self.layout.create_cell("MosStack", "xorkit", params)
         if variant is None:
             raise RuntimeError("the xorkit library has no MosStack")

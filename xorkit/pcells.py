@@ -25,7 +25,8 @@ class StackPlan:
     holds the Activ space of each break in turn, at least Act.b."""
 
     def __init__(self, rules, kind, gates, diffusions, widths=None, pads=None, span=0.0,
-                 start=None, bottom=None, devices=None, cell="", gaps=None):
+                 start=None, bottom=None, devices=None, cell="", gaps=None, centres=None,
+                 ties=False, clear=()):
         if kind not in ("nmos", "pmos"):
             raise StackError(f"{cell}: unknown device type {kind!r}")
         if not gates:
@@ -53,6 +54,10 @@ class StackPlan:
 
         frame = rule_table.frame(rules)
         self.rules, self.kind, self.cell = rules, kind, cell
+        self.ties = bool(ties)
+        for side in clear:
+            if side not in ("up", "down"):
+                raise StackError(f"{cell}: a clear side {side!r} is neither up nor down")
         self.gates, self.diffusions, self.pads, self.devices = list(gates), list(diffusions), pads, devices
         self.gaps = gaps
         ring, gate, contact, m1 = rules.ring, rules.gate, rules.contact, rules.metal1
@@ -140,6 +145,14 @@ class StackPlan:
             x += contact.gate_space if index < last else contact.activ_enclosure
         self.pieces[-1][1] = round(x, 4)
 
+        # terminals at given centres, each at least as far from the last as the tight walk puts it
+        if centres is not None:
+            self._place(centres, contact.size / 2, gate.length / 2, contact.activ_enclosure)
+            x = self.pieces[-1][1]
+            if self.pieces[0][0] - hole_left < diffusion_spacing - 1e-9:
+                raise StackError(f"{cell}: {kind} Activ starts {self.pieces[0][0] - hole_left:.3f} um "
+                                 f"from its ring")
+
         # one width for each Activ piece
         piece = 0
         for finger, left in enumerate(self.fingers):
@@ -172,7 +185,7 @@ class StackPlan:
         self.contacts_y = []
         for (left, right), (_, cx) in zip(self.column_fingers, self.columns):
             width = self.piece_width(cx)
-            sides = {pads[i] for i in (left, right) if i is not None}
+            sides = {pads[i] for i in (left, right) if i is not None} | set(clear)
             low = self.pad_margin if "down" in sides else contact.activ_enclosure
             high = self.pad_margin if "up" in sides else contact.activ_enclosure
             need = round(contact.size + low + high, 4)
@@ -181,6 +194,60 @@ class StackPlan:
                 raise StackError(f"{cell}: device {name} is {width:.3f} um wide, under the {need:.3f} um "
                                  f"that a diffusion contact beside its gate contacts needs")
             self.contacts_y.append(contact_span(rules, self.bottom + low, self.bottom + width - high, cell))
+
+    def _place(self, centres, contact_half, gate_half, enclosure):
+        """Move every contacted column and finger to its given centre."""
+        order = []
+        columns = iter(range(len(self.columns)))
+        for index, net in enumerate(self.diffusions):
+            if index > 0:
+                order.append(("finger", index - 1))
+            if net == "-":
+                continue
+            order.append(("column", next(columns)))
+            if "|" in net:
+                order.append(("column", next(columns)))
+        if len(centres) != len(order):
+            raise StackError(f"{self.cell}: {len(centres)} centres for {len(order)} columns and fingers")
+
+        def tight(item):
+            kind, index = item
+            if kind == "finger":
+                return self.fingers[index] + gate_half
+            return self.columns[index][1] + contact_half
+
+        for (before, after), (low, high) in zip(zip(order, order[1:]), zip(centres, centres[1:])):
+            if high - low < tight(after) - tight(before) - 1e-9:
+                raise StackError(f"{self.cell}: centres {low} and {high} are closer than the rules allow "
+                                 f"({tight(after) - tight(before):.3f} um)")
+        for (kind, index), centre in zip(order, centres):
+            if kind == "finger":
+                self.fingers[index] = round(centre - gate_half, 4)
+            else:
+                net, _ = self.columns[index]
+                self.columns[index] = (net, round(centre - contact_half, 4))
+        # pieces end one enclosure past their outer columns
+        piece_columns = []
+        current = []
+        for index, (left, right) in enumerate(self.column_fingers):
+            current.append(index)
+            if right is None:
+                piece_columns.append(current)
+                current = []
+        for piece, members in zip(self.pieces, piece_columns):
+            piece[0] = round(self.columns[members[0]][1] - enclosure, 4)
+            piece[1] = round(self.columns[members[-1]][1] + 2 * contact_half + enclosure, 4)
+
+    def leg_contacts(self):
+        """Contact centres along a side leg, from above the rail's strip to the top leg."""
+        rules = self.rules
+        size, pitch = rules.contact.size, rules.strip.contact_pitch
+        rail = 0.0 if self.kind == "nmos" else rule_table.frame(rules).row
+        bottom = rail + size + rules.contact.space
+        top = self.ring_y[1] - rules.contact.activ_enclosure - size / 2
+        count = int(math.floor(round((top - bottom) / pitch, 6))) + 1
+        first = rules.snap(top - (count - 1) * pitch - rules.grid / 2)
+        return [round(first + i * pitch, 4) for i in range(count)]
 
     @property
     def activ_y(self):
@@ -264,6 +331,16 @@ class StackPlan:
         dbu = layout.dbu
         ring_region = db.Region(ring.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
         cell.shapes(activ).insert(ring_region)
+        # in a wide cell the tie path along the legs grows past LU.d, so the side legs are
+        # contacted along their length and tied on Metal1 to the rail under the bottom leg
+        rail = 0.0 if self.kind == "nmos" else rule_table.frame(rules).row
+        for leg_x in (rules.ring.width / 2, self.span - rules.ring.width / 2) if self.ties else ():
+            for y in self.leg_contacts():
+                cell.shapes(cont).insert(_box(leg_x - size / 2, y - size / 2, leg_x + size / 2, y + size / 2))
+            top = self.leg_contacts()[-1] + size / 2 + rules.metal1.endcap
+            cell.shapes(metal1).insert(_box(leg_x - rules.metal1.width / 2, rail,
+                                            leg_x + rules.metal1.width / 2, top))
+
         margin = rules.ring.psd_enclosure
         if self.kind == "nmos":
             implant = (db.Region(ring.enlarged(margin, margin).to_itype(dbu))
@@ -307,6 +384,11 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("bottom", self.TypeDouble, "Activ bottom in um (-1: lowest)", default=-1.0)
         self.param("gaps", self.TypeString, "Activ space of each break in um, comma separated (empty: Act.b)",
                    default="")
+        self.param("centres", self.TypeString, "Centre of each contacted column and finger in um, "
+                   "comma separated (empty: tightest)", default="")
+        self.param("ties", self.TypeBoolean, "Side legs contacted and tied to the rail", default=False)
+        self.param("clear", self.TypeString, "Sides where every diffusion contact keeps clear of a "
+                   "gate contact row (up, down)", default="")
         self.param("cell_name", self.TypeString, "Cell named in errors", default="")
 
     def display_text_impl(self):
@@ -319,7 +401,8 @@ class MosStack(db.PCellDeclarationHelper):
         return StackPlan(rule_table.load(), self.kind, self.gates.split(","), self.diffusions.split(","),
                          listed(self.widths, float), listed(self.pads), self.span,
                          None if self.start < 0 else self.start, None if self.bottom < 0 else self.bottom,
-                         listed(self.devices), self.cell_name, listed(self.gaps, float))
+                         listed(self.devices), self.cell_name, listed(self.gaps, float),
+                         listed(self.centres, float), self.ties, listed(self.clear) or ())
 
     def produce_impl(self):
         self.plan().draw(self.layout, self.cell)

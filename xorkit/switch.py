@@ -478,11 +478,13 @@ def check_outputs(evaluation, outputs=("X", "XN")):
 
 
 def strongest_path(evaluation, node):
-    """Return the strongest full-level path to node as (width in um, devices, start).
+    """Return the drive of a node at full level as (width in um, devices, start).
 
-    Series devices combine as 1/w = 1/w1 + 1/w2 + ..., and the path starts at a
-    rail or an input pin. Returns None when no device passes the node's value
-    at full strength.
+    Series devices combine as 1/w = 1/w1 + 1/w2 + ..., and a path starts at a rail or an
+    input pin. The width is that of every path that passes the node's value at full
+    strength together, so that two series pairs in parallel count twice; the devices and
+    the start are those of the strongest single path. Returns None when no device passes
+    the node's value at full strength.
     """
     circuit = evaluation.circuit
     level = evaluation.level(node)
@@ -513,7 +515,72 @@ def strongest_path(evaluation, node):
                 walk(other, seen | {other}, total, chain + [device.name])
 
     walk(node.upper(), {node.upper()}, 0.0, [])
-    return best
+    if best is None:
+        return None
+    return (network_width(evaluation, node.upper(), starts, conducting, value), best[1], best[2])
+
+
+def network_width(evaluation, node, starts, conducting, value):
+    """Width of the network of conducting devices between node and every start, in um.
+
+    Each device is a conductance of its width; the starts are one terminal and the inner
+    nodes carry the node's own value."""
+    inner = {node}
+    changed = True
+    while changed:
+        changed = False
+        for device in conducting:
+            for end, other in (device.channel, tuple(reversed(device.channel))):
+                if end in inner and other not in inner and other not in starts \
+                        and other not in evaluation.vector and evaluation.levels[other].value == value:
+                    inner.add(other)
+                    changed = True
+    names = sorted(inner - {node})
+    index = {name: i for i, name in enumerate(names)}
+    size = len(names)
+    matrix = [[0.0] * size for _ in range(size)]
+    drive = [0.0] * size
+    total = 0.0
+    for device in conducting:
+        a, b = device.channel
+        width = device.param("w") * 1e6
+        for end, other in ((a, b), (b, a)):
+            if end in index:
+                i = index[end]
+                matrix[i][i] += width
+                if other in index:
+                    matrix[i][index[other]] -= width
+                elif other == node:
+                    drive[i] += width
+        if node in (a, b):
+            other = b if a == node else a
+            if other in starts or other in index:
+                total += width
+    # node at 1, starts at 0: solve the inner potentials, then the current out of node
+    potentials = _solve(matrix, drive)
+    for device in conducting:
+        a, b = device.channel
+        if node in (a, b):
+            other = b if a == node else a
+            if other in index:
+                total -= device.param("w") * 1e6 * potentials[index[other]]
+    return round(total, 6)
+
+
+def _solve(matrix, rhs):
+    """Gaussian elimination with partial pivoting for a small dense system."""
+    size = len(rhs)
+    rows = [row[:] + [value] for row, value in zip(matrix, rhs)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-12:
+            raise SwitchError("a node of the conducting network has no path to a start")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for r in range(size):
+            if r != column and rows[r][column]:
+                factor = rows[r][column] / rows[column][column]
+                rows[r] = [x - factor * y for x, y in zip(rows[r], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
 
 
 # command line

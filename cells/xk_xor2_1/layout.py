@@ -1,153 +1,244 @@
 """xk_xor2_1 layout"""
 
-from xorkit.channel import Channel
-from xorkit.layout import CellBuilder, alternate, main, schematic_fingers
+from xorkit.layout import CellBuilder, main, schematic_devices
 
-TRACKS = [0.87, 1.29, 1.71, 2.13, 2.55]
+NAME = "xk_xor2_1"
+
+# terminals on a grid of places one Metal2 pitch apart, so that a strap may stand on any of
+# them; place p is at x = PITCH * (p + FIRST)
+PITCH = 0.42
+FIRST = 5
+
+# (place, kind, net, device, gate contact side), left to right; '-' joins two fingers on
+# an uncontacted diffusion, 'break' ends a piece of Activ
+NMOS = [(-2, "c", "BN"), (-1, "g", "B", "N2", "up"), (0, "c", "VSS"), "break",
+        (3, "c", "X"), (4, "g", "A", "N3", "down"), "-", (5, "g", "B", "N4", "up"), (6, "c", "VSS"),
+        (7, "g", "BN", "N6", "up"), "-", (8, "g", "AN", "N5", "down"), (9, "c", "X"), "break",
+        (12, "c", "VSS"), (13, "g", "A", "N1", "up"), (14, "c", "AN")]
+PMOS = [(-2, "c", "BN"), (-1, "g", "B", "P2", "up"), (0, "c", "VDD"),
+        (1, "g", "BN", "P6A", "down"), "-", (2, "g", "A", "P5A", "up"), (3, "c", "X"),
+        (4, "g", "A", "P5B", "up"), "-", (5, "g", "BN", "P6B", "down"), (6, "c", "VDD"),
+        (7, "g", "B", "P4A", "down"), "-", (8, "g", "AN", "P3A", "up"), (9, "c", "X"),
+        (10, "g", "AN", "P3B", "up"), "-", (11, "g", "B", "P4B", "down"), (12, "c", "VDD"),
+        (13, "g", "A", "P1", "up"), (14, "c", "AN")]
+
+# straps: place and the places they join, as (half, what) with what a column, a gate contact
+# or a track
+STRAPS = {
+    -2: ("BN", [("nmos", "column"), ("nmos", "t1"), ("pmos", "column")]),
+    -1: ("B", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "t2")]),
+    1: ("BN", [("nmos", "t1"), ("pmos", "pad")]),
+    3: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
+    4: ("A", [("nmos", "pad"), ("pmos", "pad")]),
+    5: ("B", [("nmos", "pad"), ("pmos", "t2")]),
+    7: ("BN", [("nmos", "pad"), ("nmos", "t1")]),
+    8: ("AN", [("nmos", "pad"), ("pmos", "pad")]),
+    9: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
+    11: ("B", [("pmos", "pad"), ("pmos", "t2")]),
+    13: ("A", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "t1")]),
+    14: ("AN", [("nmos", "column"), ("pmos", "column"), ("pmos", "t0")]),
+}
+
+# Metal1 tracks: (half, track) -> net, first and last place; the gate contacts that reach
+# a track by a Metal1 stub
+TRACKS = {("nmos", "t0"): ("X", 3, 12), ("nmos", "t1"): ("BN", -2, 7),
+          ("pmos", "t0"): ("AN", 8, 14), ("pmos", "t1"): ("A", 2, 13), ("pmos", "t2"): ("B", -1, 11)}
+STUBS = {("pmos", "t0"): [8, 10], ("pmos", "t1"): [2, 4]}
+# gate contacts joined on the PMOS contact row under the rail side
+BARS = {"BN": (1, 5), "B": (7, 11)}
+# pins: X and A on widened stretches of their tracks, B on its contact bar
+PIN_STRETCHES = {"X": (("nmos", "t0"), 9, 12), "A": (("pmos", "t1"), 6, 7)}
+PMOS_BOTTOM = 4.59
 
 
+def place_x(place):
+    return round(PITCH * (place + FIRST), 4)
 
-def series(first_fingers, second_fingers, outer_first, middle, outer_second):
-    """Diffusions of two devices in series sharing the middle node."""
-    first = alternate(first_fingers, middle, outer_first)[::-1]
-    second = alternate(second_fingers, middle, outer_second)
-    if first[-1] != middle:
-        raise ValueError("the first device must end on the shared node")
-    return first[:-1] + second
+
+def stack_options(row, devices):
+    """Gates, diffusions and options of a stack from its place list."""
+    gates, diffusions, centres, widths, pads, names = [], [], [], [], [], []
+    pending = None
+    for item in row:
+        if item == "-":
+            diffusions.append("-")
+            continue
+        if item == "break":
+            pending = diffusions.pop()
+            continue
+        place, kind, net = item[:3]
+        centres.append(place_x(place))
+        if kind == "c":
+            diffusions.append(f"{pending}|{net}" if pending else net)
+            pending = None
+        else:
+            device, side = item[3:]
+            gates.append(net)
+            names.append(device)
+            pads.append(side)
+            widths.append(devices[device][1])
+    return gates, diffusions, {"centres": centres, "widths": widths, "pads": pads, "devices": names}
 
 
 def build():
-    cell = CellBuilder("xk_xor2_1")
+    cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
-    fingers = schematic_fingers(cell)
     m1 = rules.metal1
-    ring = rules.ring.width
-    pin_width = cell.strip_width
-    via_reach = rules.via1.size / 2 + rules.via1.metal1_endcap
-    escape_top = round(frame.row - rules.rail.width / 2 - m1.space - via_reach, 4)
+    devices = schematic_devices(NAME)
+    for name, (_, _, count) in devices.items():
+        if count != 1:
+            raise ValueError(f"{NAME}: {name} has {count} fingers; the layout draws one a device")
+    half = cell.strip_width / 2
+    reach = cell.via_reach
 
-    # lower half: A-and-B pull-down, A-and-not-B pull-up, inverter on A
-    f = fingers
-    na_gates = ["B"] * f["N4"] + ["A"] * f["N3"]
-    na_diff = series(f["N4"], f["N3"], "VSS", "DN1", "X")
-    pa_gates = ["B"] * f["P4"] + ["AN"] * f["P3"]
-    pa_diff = series(f["P4"], f["P3"], "X", "UP1", "VDD")
-    n1_gates, n1_diff = ["A"] * f["N1"], alternate(f["N1"], "AN", "VSS")
-    p1_gates, p1_diff = ["A"] * f["P1"], alternate(f["P1"], "AN", "VDD")
+    # stacks on the place grid
+    n_gates, n_diff, n_opts = stack_options(NMOS, devices)
+    p_gates, p_diff, p_opts = stack_options(PMOS, devices)
+    p_opts["bottom"] = PMOS_BOTTOM
+    # the PMOS contact bars run under the columns; both rings are tied along their legs (LU.d)
+    p_opts["clear"] = ["down"]
+    n_opts["ties"] = p_opts["ties"] = True
+    setback = frame.side_setback
+    cell.fit(cell.plan("nmos", n_gates, n_diff, **dict(n_opts, centres=[c - setback for c in n_opts["centres"]])),
+             cell.plan("pmos", p_gates, p_diff, **dict(p_opts, centres=[c - setback for c in p_opts["centres"]])))
+    nmos = cell.stack("nmos", n_gates, n_diff, **n_opts)
+    pmos = cell.stack("pmos", p_gates, p_diff, **p_opts)
+    placed = {"nmos": nmos, "pmos": pmos}
 
-    # upper half: inverter on B, neither pull-down, B-and-not-A pull-up
-    n2_gates, n2_diff = ["B"] * f["N2"], alternate(f["N2"], "BN", "VSS")
-    if n2_diff[-1] != "BN":
-        n2_diff = n2_diff[::-1]
-    p2_gates, p2_diff = ["B"] * f["P2"], alternate(f["P2"], "BN", "VDD")
-    nb_gates = ["BN"] * f["N6"] + ["AN"] * f["N5"]
-    nb_diff = series(f["N6"], f["N5"], "VSS", "DN2", "X")
-    pb_gates = ["BN"] * f["P6"] + ["A"] * f["P5"]
-    pb_diff = series(f["P6"], f["P5"], "X", "UP2", "VDD")
+    def terminals(half_name):
+        stack = placed[half_name]
+        columns, fingers = {}, {}
+        ci = fi = 0
+        for item in (NMOS if half_name == "nmos" else PMOS):
+            if item in ("-", "break"):
+                continue
+            if item[1] == "c":
+                columns[item[0]] = ci
+                ci += 1
+            else:
+                fingers[item[0]] = fi
+                fi += 1
+        return columns, fingers
 
-    # places
-    na_plan = cell.plan("nmos", na_gates, na_diff)
-    x = cell.grid_offset(na_plan, "B")
-    n2_span = cell.plan("nmos", n2_gates, n2_diff).span
-    na = cell.stack("nmos", na_gates, na_diff, x)
-    n1 = cell.stack("nmos", n1_gates, n1_diff, na.right - ring)
-    pa = cell.stack("pmos", pa_gates, pa_diff, x)
-    p1 = cell.stack("pmos", p1_gates, p1_diff, pa.right - ring)
-    n2 = cell.stack("nmos", n2_gates, n2_diff, x, upper=True)
-    p2 = cell.stack("pmos", p2_gates, p2_diff, x, span=n2_span, upper=True)
-    nb = cell.stack("nmos", nb_gates, nb_diff, n2.right - ring, upper=True)
-    pb = cell.stack("pmos", pb_gates, pb_diff, p2.right - ring, upper=True)
+    ends = {name: terminals(name) for name in placed}
 
-    # escapes over and beyond the right ring legs
-    strap_pitch = 0.46
-    first_escape = round(max(n1.right, nb.right, p1.right, pb.right) - ring / 2, 4)
-    escapes = {net: round(first_escape + i * strap_pitch, 4) for i, net in enumerate(["A", "AN", "X"])}
-    edge = escapes["X"] + rules.via1.size / 2 + rules.metal2.endcap + rules.metal2.edge_setback
-    cell.set_width(edge - rules.ring.setback)
+    # track heights: NMOS over its top gate contacts, PMOS over its own
+    n_pad_top = max(nmos.pad(i)[3] for i in range(len(n_gates)))
+    t0 = round(n_pad_top + m1.space, 4)
+    levels = {("nmos", "t0"): (t0, round(t0 + m1.width, 4))}
+    levels["nmos", "t1"] = (round(t0 + m1.width + m1.space, 4), round(t0 + 2 * m1.width + m1.space, 4))
+    p_pad_top = max(pmos.pad(i)[3] for i, side in enumerate(p_opts["pads"]) if side == "up")
+    t0 = round(p_pad_top + m1.space, 4)
+    for index, name in enumerate(("t0", "t1", "t2")):
+        low = round(t0 + index * (m1.width + m1.space), 4)
+        levels["pmos", name] = (low, round(low + m1.width, 4))
+    if levels["nmos", "t1"][1] + m1.wide_space > frame.row - rules.rail.width / 2 + 1e-9:
+        raise ValueError(f"{NAME}: the upper NMOS track comes within M1.e of the VDD rail")
+    if levels["pmos", "t2"][1] + m1.wide_space > frame.height - rules.rail.width / 2 + 1e-9:
+        raise ValueError(f"{NAME}: the upper PMOS track comes within M1.e of the VSS rail")
 
-    # rails
-    for placed, upper in ((na, False), (n1, False), (n2, True), (nb, True)):
-        for index in placed.columns_of("VSS"):
-            centre, _, top = placed.column(index)
-            cell.vertical(centre, 0.0, top, upper=upper)
-    for placed, upper in ((pa, False), (p1, False), (p2, True), (pb, True)):
-        for index in placed.columns_of("VDD"):
-            centre, bottom, _ = placed.column(index)
-            cell.vertical(centre, bottom, frame.row, upper=upper)
+    # supplies
+    for index in nmos.columns_of("VSS"):
+        x, _, top = nmos.column(index)
+        cell.vertical(x, 0.0, top)
+    for index in pmos.columns_of("VDD"):
+        x, bottom, _ = pmos.column(index)
+        cell.vertical(x, frame.row, bottom)
 
-    # B pins on the aligned gate contacts of both halves, joined by a strap at their top
-    b_strips = {upper: cell.pad_strip("B", low, high, top=escape_top + via_reach, upper=upper)
-                for upper, low, high in ((False, na, pa), (True, n2, p2))}
-    cell.strap(b_strips[False][0], escape_top)
+    # tracks, with a Via1 landing reaching away from the other track where a strap meets one
+    for (half_name, track), (net, first, last) in TRACKS.items():
+        low, high = levels[half_name, track]
+        cell.metal1(place_x(first) - reach, low, place_x(last) + reach, high)
+    order = {"nmos": ["t0", "t1"], "pmos": ["t0", "t1", "t2"]}
 
-    # BN: a strip between the aligned BN gate contacts, and bars from the inverter's outputs
-    # where the supply columns leave the other way
-    bn_x, *bn_strip = cell.pad_strip("BN", nb, pb, upper=True, pin=False)
-    bn_bars = []
-    for placed, side in ((n2, 1), (p2, -1)):
-        columns = [placed.column(i) for i in placed.columns_of("BN")]
-        if placed is n2:
-            # the last column meets the strip at contact height
-            centre, bottom, top = columns[-1]
-            middle = (bottom + top) / 2
-            cell.horizontal(centre, bn_x, middle, upper=True)
-            bn_bars.append((centre, middle - m1.width / 2, bn_x, middle + m1.width / 2))
-        bar_y = round(columns[0][2] + m1.space + m1.width / 2, 4) if side == 1 else \
-            round(columns[0][1] - m1.space - m1.width / 2, 4)
-        for centre, bottom, top in columns:
-            cell.vertical(centre, top if side == 1 else bar_y, bar_y if side == 1 else bottom, upper=True)
-        cell.horizontal(columns[0][0] - m1.width / 2, bn_x, bar_y, upper=True)
-        bn_bars.append((columns[0][0] - m1.width / 2, bar_y - m1.width / 2, bn_x, bar_y + m1.width / 2))
-        for centre, bottom, top in columns:
-            y0, y1 = (top, bar_y) if side == 1 else (bar_y, bottom)
-            bn_bars.append((centre - m1.width / 2, min(y0, y1), centre + m1.width / 2, max(y0, y1)))
+    def covers(half_name, track, place):
+        spec = TRACKS.get((half_name, track))
+        return spec is not None and spec[1] <= place <= spec[2]
 
-    def channel(upper, stacks_up, stacks_down):
-        route = Channel(cell, TRACKS, upper=upper, wide_pads=True)
-        if upper:
-            route.obstacle("BN", bn_x - pin_width / 2, bn_strip[0], bn_x + pin_width / 2, bn_strip[1])
-            for box in bn_bars:
-                route.obstacle("BN", *box)
-        for placed in stacks_up + stacks_down:
-            route.stack(placed)
-        route.rails()
-        b_x, b_low, b_high = b_strips[upper]
-        route.obstacle("B", b_x - pin_width / 2, b_low, b_x + pin_width / 2, b_high)
-        for placed in stacks_up:
-            for index, (net, _) in enumerate(placed.plan.columns):
-                if net not in ("VSS", "BN"):
-                    centre, _, top = placed.column(index)
-                    route.terminal(net, centre, top, 1)
-            for net in placed.plan.pads:
-                if net not in ("B", "BN"):
-                    pad = placed.pad(net)
-                    route.terminal(net, (pad[0] + pad[2]) / 2, pad[3] + m1.endcap, 1)
-        for placed in stacks_down:
-            for index, (net, _) in enumerate(placed.plan.columns):
-                if net not in ("VDD", "BN"):
-                    centre, bottom, _ = placed.column(index)
-                    route.terminal(net, centre, bottom, -1)
-            for net in placed.plan.pads:
-                if net not in ("B", "BN"):
-                    pad = placed.pad(net)
-                    route.terminal(net, (pad[0] + pad[2]) / 2, pad[1] - m1.endcap, -1)
-        return route
+    def via_span(half_name, track, place):
+        """Via1 landing on a track, reaching away from a neighbouring track at this place."""
+        low, high = levels[half_name, track]
+        names = order[half_name]
+        index = names.index(track)
+        above = names[index + 1] if index + 1 < len(names) else None
+        below = names[index - 1] if index > 0 else None
+        if above is None or not covers(half_name, above, place):
+            return (low, round(low + cell.strip_width, 4))
+        if below is None or not covers(half_name, below, place):
+            return (round(high - cell.strip_width, 4), high)
+        raise ValueError(f"{NAME}: no room for a Via1 on the {half_name} {track} track at place {place}")
 
-    lower = channel(False, [na, n1], [pa, p1])
-    upper = channel(True, [n2, nb], [p2, pb])
+    # gate contacts to tracks, and the PMOS bars on the rail-side contact row
+    for key, places in STUBS.items():
+        half_name, track = key
+        stack = placed[half_name]
+        for place in places:
+            pad = stack.pad(ends[half_name][1][place])
+            x = place_x(place)
+            cell.vertical(x, pad[1], levels[key][1])
+    # each bar reaches a Via1's end cap past its end contacts, for a router's Via1 there
+    for net, (first, last) in BARS.items():
+        left, right = pmos.pad(ends["pmos"][1][first]), pmos.pad(ends["pmos"][1][last])
+        cell.metal1(place_x(first) - reach, left[1], place_x(last) + reach, right[3])
 
-    # escapes, straps, and pins on the lower escapes
-    for route in (lower, upper):
-        for net in escapes:
-            route.escape(net, escapes[net], escape_top)
-        route.route()
-    for net, x_escape in escapes.items():
-        cell.strap(x_escape, escape_top)
-        if net in ("A", "X"):
-            track = lower.result[net]
-            cell.pin(net, x_escape - pin_width / 2, round(track - via_reach, 4), x_escape + pin_width / 2,
-                     round(escape_top + via_reach, 4))
-    print(f"tracks lower {lower.result}, upper {upper.result}")
+    # NMOS BN gate contact to its track rises on a strap of its own (STRAPS), the rest on Metal1
+    # straps
+    for place, (net, joins) in sorted(STRAPS.items()):
+        x = place_x(place)
+        ys = []
+        for half_name, what in joins:
+            stack = placed[half_name]
+            columns, fingers = ends[half_name]
+            if what == "column":
+                index = columns[place]
+                if stack.plan.columns[index][0] != net:
+                    raise ValueError(f"{NAME}: strap {net} at place {place} meets a {stack.plan.columns[index][0]} column")
+                cx, y0, y1 = stack.column(index)
+                y = round((y0 + y1) / 2, 4)
+                cell.landing(x, y)
+            elif what == "pad":
+                index = fingers[place]
+                if stack.plan.gates[index] != net:
+                    raise ValueError(f"{NAME}: strap {net} at place {place} meets a {stack.plan.gates[index]} gate")
+                pad = stack.pad(index)
+                y = round((pad[1] + pad[3]) / 2, 4)
+                # the landing reaches towards the Activ for M1.d
+                tall = rules.snap(m1.min_area / (2 * reach))
+                y0, y1 = y - half, y + half
+                if stack.plan.pads[index] == "up":
+                    y0 = round(y1 - tall, 4)
+                else:
+                    y1 = round(y0 + tall, 4)
+                cell.metal1(x - reach, y0, x + reach, y1)
+            else:
+                track_net, first, last = TRACKS[half_name, what]
+                if track_net != net or not first <= place <= last:
+                    raise ValueError(f"{NAME}: strap {net} at place {place} misses the {half_name} {what} track")
+                span = via_span(half_name, what, place)
+                y = round((span[0] + span[1]) / 2, 4)
+                cell.metal1(x - reach, span[0], x + reach, span[1])
+            ys.append(y)
+        cell.strap(x, ys, land=False)
+
+    # pins
+    for net, (key, first, last) in PIN_STRETCHES.items():
+        low, high = levels[key]
+        spans = {via_span(key[0], key[1], place) for place in range(first, last + 1)}
+        if len(spans) != 1:
+            raise ValueError(f"{NAME}: the {net} pin widens its track both ways")
+        y0, y1 = spans.pop()
+        box = (place_x(first) - reach, y0, place_x(last) + reach, y1)
+        cell.pin(net, *box)
+    first, last = BARS["B"]
+    left = pmos.pad(ends["pmos"][1][first])
+    cell.pin("B", place_x(first) - reach, left[1], place_x(last) + reach, left[3])
+
+    # straps keep Mn.b from each other
+    places = sorted(STRAPS)
+    pitch = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) + rules.metal2.space
+    for a, b in zip(places, places[1:]):
+        if place_x(b) - place_x(a) < pitch - 1e-9:
+            raise ValueError(f"{NAME}: straps at places {a} and {b} come within Mn.b")
     return cell
 
 
