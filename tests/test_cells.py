@@ -54,7 +54,7 @@ def test_inv_4_fingers_meet_x4():
     print(f"xk_inv_4: {nmos} NMOS fingers of {n_width} um ({nmos_total:.3f} um), "
           f"{pmos} PMOS fingers of {p_width} um ({pmos_total:.3f} um)")
     assert (nmos, pmos) == (2, 3)
-    assert nmos_total >= 2.96 and pmos_total >= 4.48
+    assert nmos_total >= 2.96 * 1.02 and pmos_total >= 4.48 * 1.02
     widths = schematic_widths("xk_inv_4")
     assert widths["sg13_lv_nmos"] == pytest.approx(nmos_total)
     assert widths["sg13_lv_pmos"] == pytest.approx(pmos_total)
@@ -232,14 +232,14 @@ def test_lef_fails_on_an_unknown_cell(tmp_path, built):
 
 
 def test_antenna_gate_area_of_the_inverter_by_hand(built):
-    # two 1.48 um and three 1.495 um fingers of 0.13 um on A
+    # two 1.51 um and three 1.525 um fingers of 0.13 um on A
     cell = lef.read_cell(built["xk_inv_4"])
     gates, diffs = cell["antenna"]["A"]
-    assert gates == pytest.approx(2 * 1.48 * 0.13 + 3 * 1.495 * 0.13)
+    assert gates == pytest.approx(2 * 1.51 * 0.13 + 3 * 1.525 * 0.13)
     assert diffs == 0
     assert cell["antenna"]["Y"][0] == 0 and cell["antenna"]["Y"][1] > 0
     text = "\n".join(lef.macro(cell))
-    assert "ANTENNAGATEAREA 0.9678 LAYER Metal1 ;" in text
+    assert "ANTENNAGATEAREA 0.9873 LAYER Metal1 ;" in text
 
 
 def test_stack_gaps():

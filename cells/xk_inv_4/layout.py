@@ -3,9 +3,10 @@
 from xorkit import pcells
 from xorkit.layout import CellBuilder, finger_count, main
 
-# kit sg13g2_inv_4 totals for X4
-NMOS_TOTAL = 2.96
-PMOS_TOTAL = 4.48
+# kit sg13g2_inv_4 totals for X4, 2% over them because the extracted cell drove 0.1% less
+# than the kit's at equal widths
+NMOS_TOTAL = 2.96 * 1.02
+PMOS_TOTAL = 4.48 * 1.02
 
 
 def fingers(rules):

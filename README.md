@@ -46,17 +46,18 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | Cell | Function | Sites | Area (um2) | State |
 | --- | --- | --- | --- | --- |
 | xk_fill_1 | none | 1 | 3.6288 | every signoff check passes |
-| xk_inv_4 | Y = !A, X4 | 10 | 36.288 | every signoff check passes |
-| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 17 | 61.6896 | every signoff check passes |
-| xk_xor2_1 | X = A ^ B, X1 | 24 | 87.0912 | every signoff check passes |
+| xk_inv_4 | Y = !A, X4 | 9 | 32.6592 | every signoff check passes |
+| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 14 | 50.8032 | every signoff check passes |
+| xk_xor2_1 | X = A ^ B, X1 | 20 | 72.576 | every signoff check passes |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
 library is listed in `signoff/pending` until it is built.
 
-xk_inv_4 has two NMOS fingers of 1.48 um and three PMOS fingers of 1.495 um (2.96 um and
-4.485 um, against 2.96 um and 4.48 um for X4). The finger counts and widths are derived
-from the rule table, never typed into the cell.
+xk_inv_4 has two NMOS fingers of 1.51 um and three PMOS fingers of 1.525 um (3.02 um and
+4.575 um, 2% over the 2.96 um and 4.48 um of X4, because at equal widths the extracted cell
+drove 0.1% less than sg13g2_inv_4). The finger counts and widths are derived from the rule
+table, never typed into the cell.
 
 ## Layout
 
