@@ -26,15 +26,15 @@ PMOS = [(-2, "c", "BN"), (-1, "g", "B", "P2", "up"), (0, "c", "VDD"),
 # or a track
 STRAPS = {
     -2: ("BN", [("nmos", "column"), ("nmos", "t1"), ("pmos", "column")]),
-    -1: ("B", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "t2")]),
+    -1: ("B", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "jog")]),
     1: ("BN", [("nmos", "t1"), ("pmos", "pad")]),
     3: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
     4: ("A", [("nmos", "pad"), ("pmos", "pad")]),
-    5: ("B", [("nmos", "pad"), ("pmos", "t2")]),
+    5: ("B", [("nmos", "pad"), ("pmos", "jog")]),
     7: ("BN", [("nmos", "pad"), ("nmos", "t1")]),
     8: ("AN", [("nmos", "pad"), ("pmos", "pad")]),
     9: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
-    11: ("B", [("pmos", "pad"), ("pmos", "t2")]),
+    11: ("B", [("pmos", "pad"), ("pmos", "jog")]),
     13: ("A", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "t1")]),
     14: ("AN", [("nmos", "column"), ("pmos", "column"), ("pmos", "t0")]),
 }
@@ -42,12 +42,16 @@ STRAPS = {
 # Metal1 tracks: (half, track) -> net, first and last place; the gate contacts that reach
 # a track by a Metal1 stub
 TRACKS = {("nmos", "t0"): ("X", 3, 12), ("nmos", "t1"): ("BN", -2, 7),
-          ("pmos", "t0"): ("AN", 8, 14), ("pmos", "t1"): ("A", 2, 13), ("pmos", "t2"): ("B", -1, 11)}
+          ("pmos", "t0"): ("AN", 8, 14), ("pmos", "t1"): ("A", 2, 13)}
+# B joins its straps on a Metal2 bar over the PMOS tracks, higher than any other strap there
+JOG = ("B", -1, 11)
 STUBS = {("pmos", "t0"): [8, 10], ("pmos", "t1"): [2, 4]}
 # gate contacts joined on the PMOS contact row under the rail side
 BARS = {"BN": (1, 5), "B": (7, 11)}
-# pins: X and A on widened stretches of their tracks, B on its contact bar
-PIN_STRETCHES = {"X": (("nmos", "t0"), 9, 12), "A": (("pmos", "t1"), 6, 7)}
+# pins: X on a widened stretch of its track, A on the contact row of the NMOS inverter on A
+# (places 10 to 13), B on its contact bar
+PIN_STRETCHES = {"X": (("nmos", "t0"), 9, 12)}
+A_PIN = (10, 13)
 PMOS_BOTTOM = 4.59
 
 
@@ -129,12 +133,12 @@ def build():
     levels["nmos", "t1"] = (round(t0 + m1.width + m1.space, 4), round(t0 + 2 * m1.width + m1.space, 4))
     p_pad_top = max(pmos.pad(i)[3] for i, side in enumerate(p_opts["pads"]) if side == "up")
     t0 = round(p_pad_top + m1.space, 4)
-    for index, name in enumerate(("t0", "t1", "t2")):
+    for index, name in enumerate(("t0", "t1")):
         low = round(t0 + index * (m1.width + m1.space), 4)
         levels["pmos", name] = (low, round(low + m1.width, 4))
     if levels["nmos", "t1"][1] + m1.wide_space > frame.row - rules.rail.width / 2 + 1e-9:
         raise ValueError(f"{NAME}: the upper NMOS track comes within M1.e of the VDD rail")
-    if levels["pmos", "t2"][1] + m1.wide_space > frame.height - rules.rail.width / 2 + 1e-9:
+    if levels["pmos", "t1"][1] + m1.wide_space > frame.height - rules.rail.width / 2 + 1e-9:
         raise ValueError(f"{NAME}: the upper PMOS track comes within M1.e of the VSS rail")
 
     # supplies
@@ -149,7 +153,7 @@ def build():
     for (half_name, track), (net, first, last) in TRACKS.items():
         low, high = levels[half_name, track]
         cell.metal1(place_x(first) - reach, low, place_x(last) + reach, high)
-    order = {"nmos": ["t0", "t1"], "pmos": ["t0", "t1", "t2"]}
+    order = {"nmos": ["t0", "t1"], "pmos": ["t0", "t1"]}
 
     def covers(half_name, track, place):
         spec = TRACKS.get((half_name, track))
@@ -181,8 +185,9 @@ def build():
         left, right = pmos.pad(ends["pmos"][1][first]), pmos.pad(ends["pmos"][1][last])
         cell.metal1(place_x(first) - reach, left[1], place_x(last) + reach, right[3])
 
-    # NMOS BN gate contact to its track rises on a strap of its own (STRAPS), the rest on Metal1
     # straps
+    jog_straps = []
+    tops = []
     for place, (net, joins) in sorted(STRAPS.items()):
         x = place_x(place)
         ys = []
@@ -210,6 +215,9 @@ def build():
                 else:
                     y1 = round(y0 + tall, 4)
                 cell.metal1(x - reach, y0, x + reach, y1)
+            elif what == "jog":
+                jog_straps.append((x, ys))
+                continue
             else:
                 track_net, first, last = TRACKS[half_name, what]
                 if track_net != net or not first <= place <= last:
@@ -218,7 +226,23 @@ def build():
                 y = round((span[0] + span[1]) / 2, 4)
                 cell.metal1(x - reach, span[0], x + reach, span[1])
             ys.append(y)
-        cell.strap(x, ys, land=False)
+        if not jog_straps or jog_straps[-1][0] != x:
+            cell.strap(x, ys, land=False)
+            tops.append((x, max(ys)))
+
+    # the B bar on Metal2 clears every other strap under it by Mn.b
+    m2 = rules.metal2
+    net, first, last = JOG
+    half_m2 = max(m2.width, rules.via1.size + 2 * m2.enclosure) / 2
+    m2_reach = rules.via1.size / 2 + m2.endcap
+    x0, x1 = place_x(first) - m2_reach, place_x(last) + m2_reach
+    under = [top for x, top in tops if x0 - half_m2 - m2.space < x < x1 + half_m2 + m2.space]
+    jog_low = rules.snap(max(under) + m2_reach + m2.space)
+    cell.metal2(x0, jog_low, x1, round(jog_low + m2.width, 4))
+    for x, ys in jog_straps:
+        for y in ys:
+            cell.via(x, y)
+        cell.metal2(x - half_m2, min(ys) - m2_reach, x + half_m2, round(jog_low + m2.width, 4))
 
     # pins
     for net, (key, first, last) in PIN_STRETCHES.items():
@@ -229,6 +253,9 @@ def build():
         y0, y1 = spans.pop()
         box = (place_x(first) - reach, y0, place_x(last) + reach, y1)
         cell.pin(net, *box)
+    first, last = A_PIN
+    row = nmos.pad(ends["nmos"][1][last])
+    cell.pin("A", place_x(first) - reach, row[1], place_x(last) + reach, row[3])
     first, last = BARS["B"]
     left = pmos.pad(ends["pmos"][1][first])
     cell.pin("B", place_x(first) - reach, left[1], place_x(last) + reach, left[3])
