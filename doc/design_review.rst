@@ -266,7 +266,10 @@ built, one fresh reviewer got the specification and the change alone, drew xk_in
 xk_fill_1 beside all 84 kit cells in both rows and four orientations (4,048 cases), beside
 and above themselves, and ran both of the kit's decks, which found no error in the frame.
 That review gave S4 to S9. S10 was found by signoff while the cells were built, and S11
-by a random draw of ring gaps on the first frame.
+by a random draw of ring gaps on the first frame. A second fresh reviewer got the
+specification and the later change alone (legs tied along their length, terminals at
+given centres, xk_xor2_1 on a grid of places, the drive of parallel paths) and gave S12
+to S15.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +358,33 @@ by a random draw of ring gaps on the first frame.
        parting leg fails before any cut.
      - tests/test_ring_check.py: a parting leg fails, cuts through the shared strips of an
        abutted pair open the ring above them, and a cut between the pair opens none.
+   * - S12
+     - Legs tied along their length reach only 28 sites: a stack of 29 and 30 sites built
+       without error, and the kit's maximal deck gave LU.d and LU.d1 in the middle of both
+       top legs beside kit cells.
+     - serious
+     - StackPlan computes how far tie Activ lies from a contact, along the top leg where the
+       legs are tied, and stops above the rule table's 6.00 um (LU.d, LU.d1), naming the
+       cell and the ring's width.
+     - tests/test_cells.py builds 28 sites tied and fails 29.
+   * - S13
+     - Without ties the generator built a ring of any width, and with a gate contact near
+       the top leg the kit's deck grew its 6 um from that contact and found no error on 20
+       and 24 sites, although 1.18 and 3.1 um of top leg lay beyond reach of a tap contact.
+     - serious
+     - The same check counts tap contacts only, up a side leg and along the top leg.
+     - tests/test_cells.py builds 16 sites untied and fails 17.
+   * - S14
+     - xk_xor2_1's B pin on its PMOS bar could be reached only where the die's Metal2
+       tracks fall on the cell at one of seven site positions; at the other six offsets no
+       Via1 site cleared the straps. The access test took the cell origin on a track.
+     - serious
+     - B, like A, has its pin on the contact row of its NMOS inverter over free places, and
+       the access test counts every pin at all seven track offsets.
+     - tests/test_cells.py (at least two access points a pin at each offset).
+   * - S15
+     - Terminal centres off the 5 nm grid were accepted and gave GatPoly, Cont and Metal1
+       edges off the grid, which signoff's deck, run with its grid check off, passed.
+     - minor
+     - StackPlan refuses a centre whose gate or contact edges fall off the grid.
+     - tests/test_cells.py.

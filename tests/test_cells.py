@@ -60,19 +60,20 @@ def test_inv_4_fingers_meet_x4():
     assert widths["sg13_lv_pmos"] == pytest.approx(pmos_total)
 
 
-def via_sites(rect, obstructions, rules):
+def via_sites(rect, obstructions, rules, offset=0.0):
     """Via1 places in a Metal1 pin rectangle clear of Metal2 obstructions.
 
-    Columns are the pin's centre line and the Metal2 tracks (pitch 0.42, cell origin on a track),
-    rows the pin's centre line and the Metal1 tracks (pitch 0.48). A via keeps V1.c all round and
-    V1.c1 along the rectangle's long side. This counts places, not the router's own choice."""
+    Columns are the pin's centre line and the Metal2 tracks (pitch 0.42, offset from the cell
+    origin), rows the pin's centre line and the Metal1 tracks (pitch 0.48). A via keeps V1.c all
+    round and V1.c1 along the rectangle's long side. This counts places, not the router's own
+    choice."""
     x0, y0, x1, y1 = (value / 1000 for value in rect)
     via, enclosure, endcap = rules.via1.size, rules.via1.metal1_enclosure, rules.via1.metal1_endcap
     m2 = rules.metal2
     along_x = (x1 - x0) >= (y1 - y0)
     reach_x = via / 2 + (endcap if along_x else enclosure)
     reach_y = via / 2 + (enclosure if along_x else endcap)
-    columns = {round((x0 + x1) / 2, 3)} | {round(0.42 * k, 3) for k in range(int(x1 / 0.42) + 2)}
+    columns = {round((x0 + x1) / 2, 3)} | {round(0.42 * k + offset, 3) for k in range(-1, int(x1 / 0.42) + 2)}
     rows = {round((y0 + y1) / 2, 3)} | {round(0.48 * k, 3) for k in range(int(y1 / 0.48) + 2)}
     sites = []
     for x in sorted(columns):
@@ -90,15 +91,27 @@ def via_sites(rect, obstructions, rules):
     return sites
 
 
+# a cell on a site 0.48k from the die origin sees the 0.42 um Metal2 tracks at one of these
+# offsets from its own origin
+TRACK_OFFSETS = [round(0.48 * k % 0.42, 3) for k in range(7)]
+
+
 @pytest.mark.parametrize("name", BUILT)
 def test_signal_pins_have_two_metal2_access_points(built, name):
     rules = rule_table.load()
     cell = lef.read_cell(built[name])
     for pin in catalog.cell(name).inputs + catalog.cell(name).outputs:
         obstructions = cell["obstruction"].get("Metal2", [])
-        sites = [site for rect in cell["pins"][pin] for site in via_sites(rect, obstructions, rules)]
-        print(f"{name}/{pin}: {len(sites)} access points")
-        assert len(sites) >= 2
+        counts = {offset: len([site for rect in cell["pins"][pin]
+                               for site in via_sites(rect, obstructions, rules, offset)])
+                  for offset in TRACK_OFFSETS}
+        print(f"{name}/{pin}: {min(counts.values())} to {max(counts.values())} access points over "
+              f"{len(counts)} track offsets")
+        assert min(counts.values()) >= 2, f"{name}/{pin}: access points at each track offset {counts}"
+
+
+def test_track_offsets_cover_every_site():
+    assert sorted(TRACK_OFFSETS) == [0.0, 0.06, 0.12, 0.18, 0.24, 0.3, 0.36]
 
 
 def test_via_sites_on_a_small_pin():
@@ -300,3 +313,25 @@ def test_ties_contact_the_side_legs_within_lu_d():
     assert ys[0] >= 0.34 - 1e-9
     assert ys[-1] == pytest.approx(plan.ring_y[1] - 0.07 - 0.08)
     assert all(b - a == pytest.approx(0.48) for a, b in zip(ys, ys[1:]))
+
+
+@pytest.mark.parametrize("sites, ties, fits", [(16, False, True), (17, False, False), (28, True, True), (29, True, False)])
+def test_tie_reach_at_its_limit(sites, ties, fits):
+    # the top leg's middle lies up a side leg and half the ring away from the strip's contacts,
+    # or half the ring away from the legs' contacts where the legs are tied
+    rules = rule_table.load()
+    span = round(sites * rules.site.width - 2 * rule_table.frame(rules).side_setback, 4)
+    for kind in ("nmos", "pmos"):
+        if fits:
+            plan = pcells.StackPlan(rules, kind, ["A"], ["VSS", "Y"], span=span, ties=ties)
+            print(f"{kind} ring of {sites} sites, ties {ties}: tie Activ reaches {plan.tie_reach} um")
+            assert plan.tie_reach <= rules.ring.tie_reach
+        else:
+            with pytest.raises(pcells.StackError, match=r"over LU.d's 6.00 um"):
+                pcells.StackPlan(rules, kind, ["A"], ["VSS", "Y"], span=span, ties=ties, cell="xk_test")
+
+
+def test_centre_off_the_grid_fails():
+    rules = rule_table.load()
+    with pytest.raises(pcells.StackError, match="off the 0.005 um grid"):
+        pcells.StackPlan(rules, "nmos", ["A"], ["X", "Y"], centres=[1.5, 1.7575, 2.0151])

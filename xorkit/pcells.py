@@ -180,6 +180,16 @@ class StackPlan:
         self.span = round(max(span, tight), 4)
         self.hole_x = (hole_left, round(self.span - ring.width, 4))
 
+        # farthest tie Activ from a contact: along the top leg from the legs' contacts with
+        # ties, else up a side leg from the strip's contacts first
+        along = self.span / 2 - ring.width / 2 - contact.size / 2
+        up = 0.0 if self.ties else (self.ring_y[1] - ring.width / 2) - (rail_below + contact.size / 2)
+        self.tie_reach = round(along + up, 4)
+        if self.tie_reach > ring.tie_reach + 1e-9:
+            advice = " even with its legs tied" if self.ties else "; tie its legs"
+            raise StackError(f"{cell}: a {kind} ring {self.span:.2f} um wide leaves tie Activ "
+                             f"{self.tie_reach:.2f} um from a contact, over LU.d's {ring.tie_reach:.2f} um{advice}")
+
         # diffusion contacts keep their Metal1 M1.b from a gate contact row
         self.pad_margin = rules.snap(m1.space - (gate.contact_activ_space - m1.endcap) + m1.endcap)
         self.contacts_y = []
@@ -220,6 +230,11 @@ class StackPlan:
             if high - low < tight(after) - tight(before) - 1e-9:
                 raise StackError(f"{self.cell}: centres {low} and {high} are closer than the rules allow "
                                  f"({tight(after) - tight(before):.3f} um)")
+        grid = self.rules.grid
+        for (kind, index), centre in zip(order, centres):
+            half = gate_half if kind == "finger" else contact_half
+            if abs(round((centre - half) / grid) * grid - (centre - half)) > 1e-6:
+                raise StackError(f"{self.cell}: centre {centre} puts a {kind}'s edge off the {grid} um grid")
         for (kind, index), centre in zip(order, centres):
             if kind == "finger":
                 self.fingers[index] = round(centre - gate_half, 4)

@@ -16,7 +16,7 @@ REQUIRED = {
     "strip": ["height", "contact_pitch", "contact_offset", "psd_enclosure", "psd_overhang"],
     "ring": ["width", "contact_pitch", "psd_enclosure", "nmos_gate_spacing",
              "nmos_diffusion_spacing", "pmos_gate_spacing", "pmos_diffusion_spacing",
-             "ptap_psd_to_row_psd", "ntap_nwell_enclosure", "ptap_nwell_space"],
+             "ptap_psd_to_row_psd", "ntap_nwell_enclosure", "ptap_nwell_space", "tie_reach"],
     "gate": ["length", "end_cap", "activ_space", "space", "bar_width", "contact_enclosure",
              "contact_activ_space"],
     "contact": ["size", "space", "activ_enclosure", "gate_space", "psd_overlap"],

@@ -48,10 +48,10 @@ JOG = ("B", -1, 11)
 STUBS = {("pmos", "t0"): [8, 10], ("pmos", "t1"): [2, 4]}
 # gate contacts joined on the PMOS contact row under the rail side
 BARS = {"BN": (1, 5), "B": (7, 11)}
-# pins: X on a widened stretch of its track, A on the contact row of the NMOS inverter on A
-# (places 10 to 13), B on its contact bar
+# pins: X on a widened stretch of its track, A and B on the contact rows of the NMOS
+# inverters, each over free places, so that Metal2 tracks of any offset reach them
 PIN_STRETCHES = {"X": (("nmos", "t0"), 9, 12)}
-A_PIN = (10, 13)
+ROW_PINS = {"A": (10, 13, 13), "B": (-1, 2, -1)}
 PMOS_BOTTOM = 4.59
 
 
@@ -253,12 +253,9 @@ def build():
         y0, y1 = spans.pop()
         box = (place_x(first) - reach, y0, place_x(last) + reach, y1)
         cell.pin(net, *box)
-    first, last = A_PIN
-    row = nmos.pad(ends["nmos"][1][last])
-    cell.pin("A", place_x(first) - reach, row[1], place_x(last) + reach, row[3])
-    first, last = BARS["B"]
-    left = pmos.pad(ends["pmos"][1][first])
-    cell.pin("B", place_x(first) - reach, left[1], place_x(last) + reach, left[3])
+    for net, (first, last, gate) in ROW_PINS.items():
+        row = nmos.pad(ends["nmos"][1][gate])
+        cell.pin(net, place_x(first) - reach, row[1], place_x(last) + reach, row[3])
 
     # straps keep Mn.b from each other
     places = sorted(STRAPS)
