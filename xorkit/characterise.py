@@ -685,7 +685,7 @@ class CellRun:
 
 def characterise(cells, setup, jobs=None, run_root=None, netlists=None):
     """Characterise cells (names or CellInfo) in a pool; returns {name: CellRun}, with error set on failure."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     run_root = Path(run_root or ROOT / "build" / "char" / setup.corner.name)
     netlists = netlists or {}
     infos = [cell if isinstance(cell, catalog.CellInfo) else catalog.cell(cell) for cell in cells]
@@ -884,7 +884,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m xorkit.characterise", description="Characterise cells into Liberty.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     out = Path(args.out or ROOT / "build" / "lib" / f"xorkit_{args.corner}.lib")
