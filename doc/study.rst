@@ -22,27 +22,55 @@ after a whole signoff run.
 
 .. include:: ranking.rst
 
-The published gains are context and not pass marks. On SG13G2 with this frame the kit's
-single-output XOR2 is faster and smaller than either xorkit cell. The section III cell is
-the slowest: its XN output follows X through an inverter, and X carries the Metal2
-channel's wiring (design review X9) and the pass paths' share of the FO4 load, which its
-inputs' buffers pay for (100.7 of its 192.1 fJ). Its rows in the benches:
+The published gains are context and not pass marks. On SG13G2 the kit's single-output
+XOR2 is faster and smaller than either xorkit cell. The section III cell is the slowest:
+its XN output follows X through an inverter, and X is passed from the input pins, so the
+FO4 load of the pass paths falls on the inputs' buffers. Its rows in the benches, from the
+signoff run of commit cb5bd2a:
 
 =========================  ======  =======  =======
 Figure                     typ     slow     fast
 =========================  ======  =======  =======
-FO4 delay to X (ps)        258.0   390.1    175.9
-FO4 delay to XN (ps)       726.9   1162.9   470.8
-Energy (fJ)                192.1   149.7    236.5
-X high at 2 ns (% VDD)     99.54   90.21    99.995
-XN low at 2 ns (% VDD)     0.004   8.03     0.0001
+FO4 delay to X (ps)        226.0   347.5    156.2
+FO4 delay to XN (ps)       619.3   974.0    411.6
+Energy (fJ)                158.5   125.5    195.9
+X high at 2 ns (% VDD)     99.90   96.82    99.999
+XN low at 2 ns (% VDD)     0.001   0.031    0.0001
 =========================  ======  =======  =======
 
 The swing rows (each output low at most 10% and high at least 90% of VDD 2 ns after each
 edge, in all four input states) are binding for every xorkit XOR at every corner and
-pass, but the section III cell meets the high level at the slow corner by only 0.2
-points, because the FO4 copies pull X towards their own B through P2 and N3 until their
-inverters switch. At DC every output of every cell is within 0.001% of its rail.
+pass. The section III cell's lowest high level at the slow corner is 96.82% of VDD, against
+90.21% in the signoff run of commit f45d9f6 on the first frame. The low point comes from
+the FO4 copies, which pull X towards their own B through P2 and N3 until their inverters
+switch.
+
+Two frames
+----------
+
+The library was first drawn on a frame that mirrored one half into the other, so that each
+half held an NMOS row under its VSS rail and a PMOS row under the VDD rail, every device
+in a ring of its own, and the XOR cells routed each half on a Metal2 channel. The second
+frame gives the lower half to every NMOS device of a cell in one ptap ring and the upper
+half to every PMOS device in one ntap ring, joins NMOS and PMOS terminals over the VDD
+rail on straight Metal2 straps, and routes each half on Metal1. The table puts the four
+central cells of both frames side by side with the kit's sg13g2_xor2_1 from the same runs.
+The wiring is the extracted capacitance on each node of the section III cell's critical
+path, and the FO4 delay is taken from the driving buffer's input. ``make study`` writes it
+from the figures that each run saved.
+
+.. include:: frames.rst
+
+The second frame replaces the first, because for both XOR cells it is smaller and its
+worst toggle rate is not lower. xk_xorxnor2_kim22_1 takes 14 sites instead of 17, the
+wiring on its inverted-A node falls from 7.30 to 3.37 fF, and its worst toggle rate rises
+from 0.400 to 0.482 GHz. xk_xor2_1 takes 20 sites instead of 24 at the same device
+widths, and its worst toggle rate rises from 0.935 to 0.974 GHz. A first drawing of
+xk_xor2_1 with 1.15 um pull-up pairs fitted three PMOS tracks but toggled at only 0.879 GHz
+(the signoff run of commit d0bdf42), so the pull-ups keep the first frame's widths and B is
+joined on a Metal2 bar instead of a third track. The library carries the second frame
+only. The first frame's figures come from the signoff run of commit f45d9f6 and are kept
+in ``doc/frames/first.csv``.
 
 Gate load on the critical path
 ------------------------------
@@ -95,9 +123,9 @@ The layout of the section III cell adds wiring to every node on its critical pat
 table below puts the gate load of each node, counted from the schematic as above, beside
 the capacitance of the capacitors on that node in the netlist that ``signoff extract``
 writes (build/extracted/xk_xorxnor2_kim22_1.spice, Magic's wiring capacitance to every
-other net). It was made on commit 06139d5 with::
+other net). The figures come from the critical_path bench of the signoff run of commit
+cb5bd2a, which runs::
 
-    signoff extract signoff/xorkit.toml xk_xorxnor2_kim22_1
     python -m xorkit.critical_path \
         --extracted build/extracted/xk_xorxnor2_kim22_1.spice \
         cells/xk_xorxnor2_kim22_1/xk_xorxnor2_kim22_1.spice
@@ -105,49 +133,45 @@ other net). It was made on commit 06139d5 with::
 ===================  ====  =====  =======  ===================
 Cell                 Node  Gates  Gate fF  Extracted wiring fF
 ===================  ====  =====  =======  ===================
-xk_xorxnor2_kim22_1  A     P1 N1  6.20     3.84
-xk_xorxnor2_kim22_1  AN    N3     1.86     7.30
-xk_xorxnor2_kim22_1  X     P4 N4  4.96     8.90
+xk_xorxnor2_kim22_1  A     P1 N1  6.20     2.70
+xk_xorxnor2_kim22_1  AN    N3     1.86     3.37
+xk_xorxnor2_kim22_1  X     P4 N4  4.96     4.81
 ===================  ====  =====  =======  ===================
 
-On AN and X the wiring outweighs the gates, by 3.9 and 1.8 times. Both nets run from the
-lower half of the cell to the upper one over Metal2 straps, and X also joins three
-devices on a Metal2 track, while the gate count assumes that the load is only the gates.
-The diffusion and the Metal2 straps make the routed cell's critical path heavier than
-the paper's count suggests, which the benches will measure. This comparison is reported
-and not gated.
+On AN the wiring still outweighs the gate, by 1.8 times, and on X it about equals it. AN
+runs from N1's drain over a Metal2 strap to P1's drain and on a Metal1 track to N3's gate,
+and X joins diffusions and gates in both halves. The first frame's Metal2 channel
+put 7.30 fF on AN and 8.90 fF on X. This comparison is reported and not gated.
 
 Area
 ----
 
-Every xorkit cell is 7.56 um tall, two kit rows, and closes each MOS stack in a tap ring.
-The table gives each cell's ``area_um2`` from the signoff run of commit 06139d5 beside
-the kit's sg13g2_xor2_1 and sg13g2_xnor2_1 (14.5152 um2 each, from the kit's LEF) and
-their sum, which gives the same two outputs as xk_xorxnor2_kim22_1. The last column is
-the share of the cell that the tap rings take together with their clearances, that is
-the tap Activ with its holes filled, less the bounding box of each device stack, over
-the cell area. It was made with
-``python -m xorkit.area xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1``.
+Every xorkit cell is 7.56 um tall, two kit rows, and closes its devices in tap rings. The
+table gives each cell's ``area_um2`` from the signoff run of commit cb5bd2a beside the
+kit's sg13g2_xor2_1 and sg13g2_xnor2_1 (14.5152 um2 each, from the kit's LEF) and their
+sum, which gives the same two outputs as xk_xorxnor2_kim22_1. The last column is the share
+of the cell that the tap rings take together with their clearances, that is the tap Activ
+with its holes filled, less the bounding box of each device stack, over the cell area. It
+was made with ``python -m xorkit.area xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1``.
 
 ==============================  ==========  ======================  ====================
 Cell                            Area (um2)  Against the kit's pair  Rings and clearances
 ==============================  ==========  ======================  ====================
 xk_fill_1                       3.6288      0.12                    8%
-xk_inv_4                        36.2880     1.25                    48%
-xk_xorxnor2_kim22_1             61.6896     2.12                    32%
-xk_xor2_1                       87.0912     3.00                    34%
+xk_inv_4                        32.6592     1.12                    47%
+xk_xorxnor2_kim22_1             50.8032     1.75                    51%
+xk_xor2_1                       72.5760     2.50                    44%
 sg13g2_xor2_1                   14.5152     0.50                    none
 sg13g2_xnor2_1                  14.5152     0.50                    none
 sg13g2_xor2_1 + sg13g2_xnor2_1  29.0304     1.00                    none
 ==============================  ==========  ======================  ====================
 
-
-The X1 sizing dominates the XOR cells. Where an output falls through two NMOS devices in
-series, each needs five 0.31 um fingers, so xk_xorxnor2_kim22_1 needs 17 sites and
-xk_xor2_1, with two such pull-down branches and two pull-up branches of four 0.68 um
-fingers a device, needs 24. The ringed frame fits one 0.31 um NMOS finger a device row,
-and a signal that is used in both halves of a cell crosses the VDD rail on a Metal2
-strap.
+In the second frame one ring encloses every device of a half, so the ring share counts the
+room between the devices and the ring, and the open stretches of the window where the
+cells run their Metal1 tracks, which is why it is higher than the first frame's 32% and 34%
+for the XOR cells while the cells are smaller. xk_xor2_1 stands its terminals on a grid of
+places one Metal2 pitch apart, which costs width against a shared-diffusion row but lets a
+strap stand on any terminal.
 
 Demonstrator block
 ------------------
@@ -162,8 +186,7 @@ xk_xor2_1, 3 xk_inv_4, 4 xk_fill_1) and 15 kit logic cells (9 sg13g2_dfrbp_1, 3
 sg13g2_buf_4 and one sg13g2_inv_1 in the clock tree, 2 sg13g2_buf_1 added by the flow).
 
 At the slow corner (the kit's and xorkit's slow_1p08V_125C Liberty, the flow's
-6_final.spef) the worst setup slack is +1.550 ns at a 4.0 ns clock, on the path from the
-last PRBS flip-flop through the feedback cell and three levels of the section III tree.
-That figure comes from ``make block-sta`` on the block run of 2026-12-20 00:13 to 00:16
-(8 cores); it is reported and not gated. The Liberty does not yet carry the effects of
+6_final.spef) the worst setup slack is +1.895 ns at a 4.0 ns clock. That figure comes from
+``make block-sta`` on the block run of commit cb5bd2a (2026-12-20, 6 cores); it is
+reported and not gated. The Liberty does not yet carry the effects of
 design review rows X4 and X5, so the slack of the pass-transistor tree is optimistic.
