@@ -86,7 +86,12 @@ y = 5.81, where it merges with the NWell of a flipped kit cell in the upper row,
 abutted xorkit cells leave an NW.b notch. The ntap legs sit NW.e inside it.
 
 A gate contact sits above or below its finger's Activ inside the ring, so one stack holds
-any number of devices with shared or broken diffusion. A finger holds at most 1.93 um
+any number of devices with shared or broken diffusion. A stack may put each diffusion
+contact and finger at a given centre, as xk_xor2_1 does on a grid of places one Metal2
+pitch apart. The kit's LU.d and LU.d1 allow tie Activ at most 6 um from a contact, so a
+ring wider than 16 sites has its side legs contacted along their length and tied on Metal1
+to its rail, and the PCell refuses a ring that its contacts cannot reach (29 sites and
+more even with the legs tied). A finger holds at most 1.93 um
 with its contact above, and 1.66 um in a stack with contacts on both sides. The PCells
 `MosStack` and `DoubleFrame` in `xorkit/pcells.py` are PCellDeclarationHelper classes of
 the KLayout library "xorkit"; they read only the rule table. A device that does not fit
