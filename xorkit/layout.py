@@ -117,6 +117,16 @@ class CellBuilder:
         self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, 0))))
         return Placed(plan, x)
 
+    def source_ties(self, nmos, pmos):
+        """Metal1 from every VSS column of the NMOS stack and every VDD column of the PMOS
+        stack straight to its rail."""
+        for index in nmos.columns_of("VSS"):
+            x, _, top = nmos.column(index)
+            self.vertical(x, 0.0, top)
+        for index in pmos.columns_of("VDD"):
+            x, bottom, _ = pmos.column(index)
+            self.vertical(x, self.frame.row, bottom)
+
     def metal1(self, x0, y0, x1, y1):
         self.top.shapes(self.layer(layers.METAL1)).insert(_box(x0, y0, x1, y1))
 

@@ -39,12 +39,7 @@ def build():
     pmos = cell.stack("pmos", ["A"] * p_count, p_diff, start=start, **p_opts)
 
     # sources to the rails
-    for index in nmos.columns_of("VSS"):
-        x, _, top = nmos.column(index)
-        cell.vertical(x, 0.0, top)
-    for index in pmos.columns_of("VDD"):
-        x, bottom, _ = pmos.column(index)
-        cell.vertical(x, frame.row, bottom)
+    cell.source_ties(nmos, pmos)
 
     # gate contact bars, a strap's width tall, reaching left over the first source column
     a_strap = nmos.column(0)[0]

@@ -142,12 +142,7 @@ def build():
         raise ValueError(f"{NAME}: the upper PMOS track comes within M1.e of the VSS rail")
 
     # supplies
-    for index in nmos.columns_of("VSS"):
-        x, _, top = nmos.column(index)
-        cell.vertical(x, 0.0, top)
-    for index in pmos.columns_of("VDD"):
-        x, bottom, _ = pmos.column(index)
-        cell.vertical(x, frame.row, bottom)
+    cell.source_ties(nmos, pmos)
 
     # tracks, with a Via1 landing reaching away from the other track where a strap meets one
     for (half_name, track), (net, first, last) in TRACKS.items():
