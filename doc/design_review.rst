@@ -166,7 +166,9 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - serious
      - To be fixed in the characteriser of the dual-output cells: the X load is carried
        into the XN timing and checked at unequal loads.
-     - Not built yet (pending ``todo:review:xn_load``).
+     - Not built yet (pending ``todo:review:xn_load``). benches/review/related_out shows
+       that OpenSTA 3.1.0 takes a related_out_total_output_net_capacitance axis at zero
+       load on X (tests/test_review_probes.py).
    * - X5
      - A pass-driven output loads the input pin's driver, which OpenSTA does not see, so a
        cascade of pass stages is slower than the sum of Liberty delays (second review,

@@ -230,6 +230,10 @@ in `signoff/pending` until it is built:
   max_capacitance, input capacitance is measured under that load, and one whole parity
   tree path is simulated against OpenSTA (design review X5).
 
+A third probe, `benches/review/related_out/probe.tcl` (run with `sta -no_init -exit`),
+shows that OpenSTA reads an XN table on a third axis of the load on X but takes that load
+as zero, so such an axis cannot carry the first rule; tests/test_review_probes.py runs it.
+
 The probes for the first two are SPICE decks in `benches/review/`. To run one, copy the
 kit's `libs.tech/ngspice/.spiceinit` into that folder and run `ngspice -b DECK` there with
 `PDK=ihp-sg13g2`.
