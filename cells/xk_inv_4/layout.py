@@ -19,9 +19,8 @@ def fingers(rules):
 
 def build():
     cell = CellBuilder("xk_inv_4")
-    rules, frame = cell.rules, cell.frame
+    rules = cell.rules
     (n_count, n_width), (p_count, p_width) = fingers(rules)
-    m1 = rules.metal1
 
     # plans: sources at both ends where the count allows
     n_diff = ["VSS" if i % 2 == 0 else "Y" for i in range(n_count + 1)]

@@ -110,7 +110,6 @@ def build():
     placed = {"nmos": nmos, "pmos": pmos}
 
     def terminals(half_name):
-        stack = placed[half_name]
         columns, fingers = {}, {}
         ci = fi = 0
         for item in (NMOS if half_name == "nmos" else PMOS):
