@@ -263,7 +263,7 @@ Review of the second frame
 --------------------------
 
 The second frame (every NMOS device of a cell in one ptap ring below the VDD rail, every
-PMOS device in one ntap ring above it) has S1 to S3 from the review of the plan. After it was
+PMOS device in one ntap ring above it) was reviewed in the plan as S1 to S3. After it was
 built, one fresh reviewer got the specification and the change alone, drew xk_inv_4 and
 xk_fill_1 beside all 84 kit cells in both rows and four orientations (4,048 cases), beside
 and above themselves, and ran both of the kit's decks, which found no error in the frame.
