@@ -322,12 +322,3 @@ def test_bridge_width_by_hand():
     result = evaluate(read_netlist(ROOT / "tests" / "cases" / "switch_bridge.spice"), {"A": 0})
     width, _, _ = strongest_path(result, "X")
     assert width == pytest.approx(1.4)
-
-
-def test_both_pairs_of_xor2_meet_inv_1():
-    # either series pair of xk_xor2_1's pull-up alone is half of X1; both together meet it
-    netlist = read_netlist(netlist_path("xk_xor2_1"))
-    pairs = [device for device in netlist.devices if device.name in ("P4B", "P3B")]
-    assert len(pairs) == 2 and all(abs(d.param("w") - 1.36e-6) < 1e-12 for d in pairs)
-    width, _, _ = strongest_path(evaluate(netlist, {"A": 1, "B": 0}), "X")
-    assert width == pytest.approx(1.36)

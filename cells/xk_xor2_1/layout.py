@@ -1,262 +1,297 @@
 """xk_xor2_1 layout"""
 
+import math
+
+from xorkit import ROOT
 from xorkit.layout import CellBuilder, main, schematic_devices
+from xorkit.switch import read_netlist
 
 NAME = "xk_xor2_1"
 
-# terminals on a grid of places one Metal2 pitch apart, so that a strap may stand on any of
-# them; place p is at x = PITCH * (p + FIRST)
-PITCH = 0.42
-FIRST = 5
-
-# (place, kind, net, device, gate contact side), left to right; '-' joins two fingers on
-# an uncontacted diffusion, 'break' ends a piece of Activ
-NMOS = [(-2, "c", "BN"), (-1, "g", "B", "N2", "up"), (0, "c", "VSS"), "break",
-        (3, "c", "X"), (4, "g", "A", "N3", "down"), "-", (5, "g", "B", "N4", "up"), (6, "c", "VSS"),
-        (7, "g", "BN", "N6", "up"), "-", (8, "g", "AN", "N5", "down"), (9, "c", "X"), "break",
-        (12, "c", "VSS"), (13, "g", "A", "N1", "up"), (14, "c", "AN")]
-PMOS = [(-2, "c", "BN"), (-1, "g", "B", "P2", "up"), (0, "c", "VDD"),
-        (1, "g", "BN", "P6A", "down"), "-", (2, "g", "A", "P5A", "up"), (3, "c", "X"),
-        (4, "g", "A", "P5B", "up"), "-", (5, "g", "BN", "P6B", "down"), (6, "c", "VDD"),
-        (7, "g", "B", "P4A", "down"), "-", (8, "g", "AN", "P3A", "up"), (9, "c", "X"),
-        (10, "g", "AN", "P3B", "up"), "-", (11, "g", "B", "P4B", "down"), (12, "c", "VDD"),
-        (13, "g", "A", "P1", "up"), (14, "c", "AN")]
-
-# straps: place and the places they join, as (half, what) with what a column, a gate contact
-# or a track
-STRAPS = {
-    -2: ("BN", [("nmos", "column"), ("nmos", "t1"), ("pmos", "column")]),
-    -1: ("B", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "jog")]),
-    1: ("BN", [("nmos", "t1"), ("pmos", "pad")]),
-    3: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
-    4: ("A", [("nmos", "pad"), ("pmos", "pad")]),
-    5: ("B", [("nmos", "pad"), ("pmos", "jog")]),
-    7: ("BN", [("nmos", "pad"), ("nmos", "t1")]),
-    8: ("AN", [("nmos", "pad"), ("pmos", "pad")]),
-    9: ("X", [("nmos", "column"), ("nmos", "t0"), ("pmos", "column")]),
-    11: ("B", [("pmos", "pad"), ("pmos", "jog")]),
-    13: ("A", [("nmos", "pad"), ("pmos", "pad"), ("pmos", "t1")]),
-    14: ("AN", [("nmos", "column"), ("pmos", "column"), ("pmos", "t0")]),
-}
-
-# Metal1 tracks: (half, track) -> net, first and last place; the gate contacts that reach
-# a track by a Metal1 stub
-TRACKS = {("nmos", "t0"): ("X", 3, 12), ("nmos", "t1"): ("BN", -2, 7),
-          ("pmos", "t0"): ("AN", 8, 14), ("pmos", "t1"): ("A", 2, 13)}
-# B joins its straps on a Metal2 bar over the PMOS tracks, higher than any other strap there
-JOG = ("B", -1, 11)
-STUBS = {("pmos", "t0"): [8, 10], ("pmos", "t1"): [2, 4]}
-# gate contacts joined on the PMOS contact row under the rail side
-BARS = {"BN": (1, 5), "B": (7, 11)}
-# pins: X on a widened stretch of its track, A and B on the contact rows of the NMOS
-# inverters, each over free places, so that Metal2 tracks of any offset reach them
-PIN_STRETCHES = {"X": (("nmos", "t0"), 9, 12)}
-ROW_PINS = {"A": (10, 13, 13), "B": (-1, 2, -1)}
-PMOS_BOTTOM = 4.59
+# fingers left to right as (device, gate, gate contact side) between diffusion nets; '-' is
+# an uncontacted series node and 'L|R' a break. DN1 is contacted because N3 and N4 both
+# need their gate contacts up.
+NMOS = [("N1", "A", "up"), ("N6", "BN", "up"), ("N5", "AN", "down"), ("N3", "A", "up"),
+        ("N4", "B", "up"), ("N2", "B", "up")]
+NMOS_DIFFUSIONS = ["AN", "VSS|VSS", "-", "X", "DN1", "VSS|VSS", "BN"]
+PMOS = [("P1", "A", "up"), ("P5", "A", "up"), ("P6", "BN", "down"), ("P6", "BN", "down"),
+        ("P5", "A", "up"), ("P3", "AN", "up"), ("P4", "B", "up"), ("P4", "B", "up"),
+        ("P3", "AN", "up"), ("P2", "B", "up")]
+PMOS_DIFFUSIONS = ["AN", "VDD", "UP2", "X", "UP2", "VDD", "UP1", "X", "UP1", "VDD", "BN"]
+SERIES_NODES = {"N5": "DN2", "N6": "DN2"}
 
 
-def place_x(place):
-    return round(PITCH * (place + FIRST), 4)
+def finger_widths(stack, diffusions):
+    """Finger widths from the schematic, once each finger's nets and each device's finger
+    count agree with it."""
+    devices = schematic_devices(NAME)
+    circuit = {d.name: d for d in read_netlist(ROOT / "cells" / NAME / f"{NAME}.spice", NAME).devices}
+    for index, (name, gate, _) in enumerate(stack):
+        device = circuit[name]
+        sides = {diffusions[index].split("|")[-1], diffusions[index + 1].split("|")[0]}
+        sides = {SERIES_NODES.get(name) if net == "-" else net for net in sides}
+        if device.gate != gate or sides != {device.drain, device.source}:
+            raise ValueError(f"{NAME}: a finger of {name} joins {'/'.join(sorted(sides))} under {gate}, "
+                             f"not {device.drain}/{device.source} under {device.gate}")
+    for name in {name for name, _, _ in stack}:
+        count = sum(1 for other, _, _ in stack if other == name)
+        if count != devices[name][2]:
+            raise ValueError(f"{NAME}: {name} has {count} fingers, ng={devices[name][2]} in the schematic")
+    return [devices[name][1] for name, _, _ in stack]
 
 
-def stack_options(row, devices):
-    """Gates, diffusions and options of a stack from its place list."""
-    gates, diffusions, centres, widths, pads, names = [], [], [], [], [], []
-    pending = None
-    for item in row:
-        if item == "-":
-            diffusions.append("-")
-            continue
-        if item == "break":
-            pending = diffusions.pop()
-            continue
-        place, kind, net = item[:3]
-        centres.append(place_x(place))
-        if kind == "c":
-            diffusions.append(f"{pending}|{net}" if pending else net)
-            pending = None
-        else:
-            device, side = item[3:]
-            gates.append(net)
-            names.append(device)
-            pads.append(side)
-            widths.append(devices[device][1])
-    return gates, diffusions, {"centres": centres, "widths": widths, "pads": pads, "devices": names}
+def gap(a, b):
+    """Distance between two boxes, corner to corner where they overlap neither way."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+class Metal2:
+    """Straps, runs and jogs by net, with a check against Mn.b and V1.b."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        rules = cell.rules
+        self.half = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) / 2
+        self.reach = rules.via1.size / 2 + rules.metal2.endcap
+        self.shapes = []
+        self.cuts = []
+
+    def box(self, net, x0, y0, x1, y1):
+        shape = (round(min(x0, x1), 4), round(min(y0, y1), 4), round(max(x0, x1), 4), round(max(y0, y1), 4))
+        self.cell.metal2(*shape)
+        self.shapes.append((net, shape))
+
+    def cut(self, x, y):
+        self.cell.via(x, y)
+        self.cuts.append((x, y))
+
+    def strap(self, net, x, ys):
+        """Vertical Metal2 at x with a Via1 at each height in ys."""
+        for y in ys:
+            self.cut(x, y)
+        self.box(net, x - self.half, min(ys) - self.reach, x + self.half, max(ys) + self.reach)
+
+    def run(self, net, x, y, end):
+        """Vertical Metal2 at x from a Via1 at y to a jog at end."""
+        self.cut(x, y)
+        self.box(net, x - self.half, min(y, end) - self.reach, x + self.half, max(y, end) + self.reach)
+
+    def jog(self, net, xs, y):
+        """Horizontal Metal2 at y with a Via1 at each place in xs."""
+        for x in xs:
+            self.cut(x, y)
+        self.box(net, min(xs) - self.reach, y - self.half, max(xs) + self.reach, y + self.half)
+
+    def verify(self):
+        rules = self.cell.rules
+        for i, (net, shape) in enumerate(self.shapes):
+            for other, other_shape in self.shapes[i + 1:]:
+                between = gap(shape, other_shape)
+                if net != other and between < rules.metal2.space - 1e-6:
+                    raise ValueError(f"{NAME}: Metal2 of {net} at {shape} comes {between:.3f} um from Metal2 "
+                                     f"of {other} at {other_shape}, under Mn.b ({rules.metal2.space} um)")
+        half = rules.via1.size / 2
+        for i, (x, y) in enumerate(self.cuts):
+            for other_x, other_y in self.cuts[i + 1:]:
+                between = gap((x - half, y - half, x + half, y + half),
+                              (other_x - half, other_y - half, other_x + half, other_y + half))
+                if (x, y) != (other_x, other_y) and between < rules.via1.space - 1e-6:
+                    raise ValueError(f"{NAME}: Via1 at ({x}, {y}) and ({other_x}, {other_y}) are "
+                                     f"{between:.3f} um apart, under V1.b ({rules.via1.space} um)")
 
 
 def build():
     cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
-    m1 = rules.metal1
-    devices = schematic_devices(NAME)
-    for name, (_, _, count) in devices.items():
-        if count != 1:
-            raise ValueError(f"{NAME}: {name} has {count} fingers; the layout draws one a device")
-    half = cell.strip_width / 2
-    reach = cell.via_reach
+    m1, via = rules.metal1, rules.via1
+    snap = rules.snap
+    strip, reach = cell.strip_width, cell.via_reach
+    half = m1.width / 2
+    pitch = snap(max(rules.metal2.width + rules.metal2.space, via.size + via.space, strip + m1.space))
+    rail_half = rules.rail.width / 2
+    metal2 = Metal2(cell)
 
-    # stacks on the place grid
-    n_gates, n_diff, n_opts = stack_options(NMOS, devices)
-    p_gates, p_diff, p_opts = stack_options(PMOS, devices)
-    p_opts["bottom"] = PMOS_BOTTOM
-    # the PMOS contact bars run under the columns; both rings are tied along their legs (LU.d)
-    p_opts["clear"] = ["down"]
-    n_opts["ties"] = p_opts["ties"] = True
-    setback = frame.side_setback
-    cell.fit(cell.plan("nmos", n_gates, n_diff, **dict(n_opts, centres=[c - setback for c in n_opts["centres"]])),
-             cell.plan("pmos", p_gates, p_diff, **dict(p_opts, centres=[c - setback for c in p_opts["centres"]])))
-    nmos = cell.stack("nmos", n_gates, n_diff, **n_opts)
-    pmos = cell.stack("pmos", p_gates, p_diff, **p_opts)
-    placed = {"nmos": nmos, "pmos": pmos}
+    def floor(value):
+        return round(math.floor(round(value / rules.grid, 6)) * rules.grid, 4)
 
-    def terminals(half_name):
-        columns, fingers = {}, {}
-        ci = fi = 0
-        for item in (NMOS if half_name == "nmos" else PMOS):
-            if item in ("-", "break"):
-                continue
-            if item[1] == "c":
-                columns[item[0]] = ci
-                ci += 1
-            else:
-                fingers[item[0]] = fi
-                fi += 1
-        return columns, fingers
+    def landing(x, y, across=False, area=False):
+        """Metal1 under a Via1 with end caps above and below or, across, left and right; with
+        area, long enough for M1.d where it stands alone on a gate contact."""
+        ends, sides = reach, strip / 2
+        if across:
+            ends, sides = sides, ends
+        length = snap(max(2 * ends, m1.min_area / (2 * sides))) if area else 2 * ends
+        cell.metal1(x - sides, y + ends - length, x + sides, y + ends)
 
-    ends = {name: terminals(name) for name in placed}
+    # plans
+    nmos_options = {"widths": finger_widths(NMOS, NMOS_DIFFUSIONS), "pads": [p for _, _, p in NMOS],
+                    "devices": [d for d, _, _ in NMOS]}
+    pmos_options = {"widths": finger_widths(PMOS, PMOS_DIFFUSIONS), "pads": [p for _, _, p in PMOS],
+                    "devices": [d for d, _, _ in PMOS]}
+    nmos_gates, pmos_gates = [g for _, g, _ in NMOS], [g for _, g, _ in PMOS]
+    pmos_plan = cell.plan("pmos", pmos_gates, PMOS_DIFFUSIONS, **pmos_options)
+    cell.fit(cell.plan("nmos", nmos_gates, NMOS_DIFFUSIONS, **nmos_options), pmos_plan)
 
-    # track heights: NMOS over its top gate contacts, PMOS over its own
-    n_pad_top = max(nmos.pad(i)[3] for i in range(len(n_gates)))
-    t0 = round(n_pad_top + m1.space, 4)
-    levels = {("nmos", "t0"): (t0, round(t0 + m1.width, 4))}
-    levels["nmos", "t1"] = (round(t0 + m1.width + m1.space, 4), round(t0 + 2 * m1.width + m1.space, 4))
-    p_pad_top = max(pmos.pad(i)[3] for i, side in enumerate(p_opts["pads"]) if side == "up")
-    t0 = round(p_pad_top + m1.space, 4)
-    for index, name in enumerate(("t0", "t1")):
-        low = round(t0 + index * (m1.width + m1.space), 4)
-        levels["pmos", name] = (low, round(low + m1.width, 4))
-    if levels["nmos", "t1"][1] + m1.wide_space > frame.row - rules.rail.width / 2 + 1e-9:
-        raise ValueError(f"{NAME}: the upper NMOS track comes within M1.e of the VDD rail")
-    if levels["pmos", "t1"][1] + m1.wide_space > frame.height - rules.rail.width / 2 + 1e-9:
-        raise ValueError(f"{NAME}: the upper PMOS track comes within M1.e of the VSS rail")
+    # PMOS centred
+    pmos_start = snap((cell.width - (pmos_plan.pieces[-1][1] - pmos_plan.pieces[0][0])) / 2)
+    pmos = cell.stack("pmos", pmos_gates, PMOS_DIFFUSIONS, start=pmos_start, **pmos_options)
+    pmos_columns = {net: [pmos.column(i) for i in pmos.columns_of(net)] for net in PMOS_DIFFUSIONS}
+    pmos_pads = [pmos.pad(i) for i in range(len(PMOS))]
+    pmos_gate = [pmos.gate_x(i) for i in range(len(PMOS))]
+    (p1_drain, p1_drain_low, _), = pmos_columns["AN"]
+    (p2_drain, p2_drain_low, _), = pmos_columns["BN"]
+    p6_strap = floor(pmos_columns["VDD"][1][0] - half - m1.space - strip / 2)
+    b_line = snap(max(p2_drain + pitch, p2_drain + half + m1.space + strip / 2))
+
+    # NMOS under it. The second break is widened so that N6 and N2's drain stand under
+    # their straps.
+    trial = cell.plan("nmos", nmos_gates, NMOS_DIFFUSIONS, **nmos_options)
+    n6_to_n2_drain = trial.column_x(len(trial.columns) - 1) - trial.finger_centre(1)
+    second_break = round(rules.activ.space + (p2_drain - p6_strap) - n6_to_n2_drain, 4)
+    nmos_options["gaps"] = [rules.activ.space, second_break]
+    nmos_plan = cell.plan("nmos", nmos_gates, NMOS_DIFFUSIONS, **nmos_options)
+    nmos_start = round(p2_drain - (nmos_plan.column_x(len(nmos_plan.columns) - 1) - nmos_plan.pieces[0][0]), 4)
+    nmos = cell.stack("nmos", nmos_gates, NMOS_DIFFUSIONS, start=nmos_start, **nmos_options)
+    nmos_columns = {net: [nmos.column(i) for i in nmos.columns_of(net)] for net in ("AN", "VSS", "X", "DN1", "BN")}
+    nmos_pads = [nmos.pad(i) for i in range(len(NMOS))]
+    nmos_gate = [nmos.gate_x(i) for i in range(len(NMOS))]
+    (n2_drain, n2_drain_low, _), = nmos_columns["BN"]
+    if abs(nmos_gate[1] - p6_strap) > 1e-6 or abs(n2_drain - p2_drain) > 1e-6:
+        raise ValueError(f"{NAME}: N6 and the N2 drain do not stand under their straps")
 
     # supplies
-    cell.source_ties(nmos, pmos)
+    for x, _, top in nmos_columns["VSS"]:
+        cell.vertical(x, 0.0, top)
+    for x, low, _ in pmos_columns["VDD"]:
+        cell.vertical(x, frame.row, low)
 
-    # tracks, with a Via1 landing reaching away from the other track where a strap meets one
-    for (half_name, track), (net, first, last) in TRACKS.items():
-        low, high = levels[half_name, track]
-        cell.metal1(place_x(first) - reach, low, place_x(last) + reach, high)
-    order = {"nmos": ["t0", "t1"], "pmos": ["t0", "t1"]}
+    # PMOS levels
+    rail_top = round(frame.row + rail_half, 4)
+    under = round(rail_top + m1.space, 4)
+    # Metal1 running beside a rail for over 1 um keeps M1.e from it, because a rail is a
+    # wide line.
+    under_long = round(rail_top + m1.wide_space, 4)
+    under_via_y = round(under + reach, 4)
+    pad_via_y = round((pmos_pads[0][1] + pmos_pads[0][3]) / 2, 4)
+    track = snap(max(pmos_pads[0][3], pad_via_y + reach) + m1.space)
+    track = (track, round(track + m1.width, 4))
 
-    def covers(half_name, track, place):
-        spec = TRACKS.get((half_name, track))
-        return spec is not None and spec[1] <= place <= spec[2]
+    # UP1 under the stack
+    (up1_left, up1_left_low, _), (up1_right, up1_right_low, _) = pmos_columns["UP1"]
+    cell.vertical(up1_left, under_long, up1_left_low)
+    cell.vertical(up1_right, under_long, up1_right_low)
+    cell.metal1(up1_left - half, under_long, up1_right + half, under_long + m1.width)
 
-    def via_span(half_name, track, place):
-        """Via1 landing on a track, reaching away from a neighbouring track at this place."""
-        low, high = levels[half_name, track]
-        names = order[half_name]
-        index = names.index(track)
-        above = names[index + 1] if index + 1 < len(names) else None
-        below = names[index - 1] if index > 0 else None
-        if above is None or not covers(half_name, above, place):
-            return (low, round(low + cell.strip_width, 4))
-        if below is None or not covers(half_name, below, place):
-            return (round(high - cell.strip_width, 4), high)
-        raise ValueError(f"{NAME}: no room for a Via1 on the {half_name} {track} track at place {place}")
+    # UP2 and X jogs
+    over = pmos_columns["X"] + pmos_columns["UP2"]
+    x_jog_y = snap(max(low for _, low, _ in over) + reach)
+    up2_jog_y = round(min(high for _, _, high in over) - reach, 4)
+    if up2_jog_y - x_jog_y < 2 * metal2.half + rules.metal2.space - 1e-9:
+        raise ValueError(f"{NAME}: the X and UP2 jogs over the PMOS columns come within Mn.b")
+    for net, y in (("X", x_jog_y), ("UP2", up2_jog_y)):
+        for x, _, _ in pmos_columns[net]:
+            landing(x, y)
+        metal2.jog(net, [x for x, _, _ in pmos_columns[net]], y)
 
-    # gate contacts to tracks, and the PMOS bars on the rail-side contact row
-    for key, places in STUBS.items():
-        half_name, track = key
-        stack = placed[half_name]
-        for place in places:
-            pad = stack.pad(ends[half_name][1][place])
-            x = place_x(place)
-            cell.vertical(x, pad[1], levels[key][1])
-    # each bar reaches a Via1's end cap past its end contacts, for a router's Via1 there
-    for net, (first, last) in BARS.items():
-        left, right = pmos.pad(ends["pmos"][1][first]), pmos.pad(ends["pmos"][1][last])
-        cell.metal1(place_x(first) - reach, left[1], place_x(last) + reach, right[3])
+    # A over P1 and P5
+    cell.metal1(pmos_pads[0][0], pmos_pads[0][1], pmos_pads[4][2], pmos_pads[0][3])
 
-    # straps
-    jog_straps = []
-    tops = []
-    for place, (net, joins) in sorted(STRAPS.items()):
-        x = place_x(place)
-        ys = []
-        for half_name, what in joins:
-            stack = placed[half_name]
-            columns, fingers = ends[half_name]
-            if what == "column":
-                index = columns[place]
-                if stack.plan.columns[index][0] != net:
-                    raise ValueError(f"{NAME}: strap {net} at place {place} meets a {stack.plan.columns[index][0]} column")
-                cx, y0, y1 = stack.column(index)
-                y = round((y0 + y1) / 2, 4)
-                cell.landing(x, y)
-            elif what == "pad":
-                index = fingers[place]
-                if stack.plan.gates[index] != net:
-                    raise ValueError(f"{NAME}: strap {net} at place {place} meets a {stack.plan.gates[index]} gate")
-                pad = stack.pad(index)
-                y = round((pad[1] + pad[3]) / 2, 4)
-                # the landing reaches towards the Activ for M1.d
-                tall = rules.snap(m1.min_area / (2 * reach))
-                y0, y1 = y - half, y + half
-                if stack.plan.pads[index] == "up":
-                    y0 = round(y1 - tall, 4)
-                else:
-                    y1 = round(y0 + tall, 4)
-                cell.metal1(x - reach, y0, x + reach, y1)
-            elif what == "jog":
-                jog_straps.append((x, ys))
-                continue
-            else:
-                track_net, first, last = TRACKS[half_name, what]
-                if track_net != net or not first <= place <= last:
-                    raise ValueError(f"{NAME}: strap {net} at place {place} misses the {half_name} {what} track")
-                span = via_span(half_name, what, place)
-                y = round((span[0] + span[1]) / 2, 4)
-                cell.metal1(x - reach, span[0], x + reach, span[1])
-            ys.append(y)
-        if not jog_straps or jog_straps[-1][0] != x:
-            cell.strap(x, ys, land=False)
-            tops.append((x, max(ys)))
+    # BN under the stack
+    cell.metal1(pmos_pads[2][0], under_long, p6_strap + strip / 2, pmos_pads[2][3])
+    landing(p6_strap, under_via_y)
 
-    # the B bar on Metal2 clears every other strap under it by Mn.b
-    m2 = rules.metal2
-    net, first, last = JOG
-    half_m2 = max(m2.width, rules.via1.size + 2 * m2.enclosure) / 2
-    m2_reach = rules.via1.size / 2 + m2.endcap
-    x0, x1 = place_x(first) - m2_reach, place_x(last) + m2_reach
-    under = [top for x, top in tops if x0 - half_m2 - m2.space < x < x1 + half_m2 + m2.space]
-    jog_low = rules.snap(max(under) + m2_reach + m2.space)
-    cell.metal2(x0, jog_low, x1, round(jog_low + m2.width, 4))
-    for x, ys in jog_straps:
-        for y in ys:
-            cell.via(x, y)
-        cell.metal2(x - half_m2, min(ys) - m2_reach, x + half_m2, round(jog_low + m2.width, 4))
+    # AN over the track
+    an_riser = round(pmos_pads[0][0] - m1.space - half, 4)
+    cell.vertical(an_riser, under, track[1])
+    cell.vertical(p1_drain, under, p1_drain_low)
+    landing(p1_drain, under_via_y)
+    cell.metal1(an_riser - half, track[0], pmos_gate[5] + half, track[1])
+    cell.vertical(pmos_gate[5], pmos_pads[5][1], track[1])
+    landing(pmos_gate[5], pad_via_y)
+    landing(pmos_gate[8], pad_via_y, area=True)
+    metal2.jog("AN", [pmos_gate[5], pmos_gate[8]], pad_via_y)
+
+    # B over the track
+    second_x = pmos_columns["X"][1][0]
+    cell.metal1(pmos_pads[6][0], pmos_pads[6][1], pmos_pads[7][2], pmos_pads[6][3])
+    cell.vertical(second_x, pmos_pads[7][1], track[1])
+    cell.metal1(second_x - half, track[0], pmos_gate[9] + half, track[1])
+    cell.vertical(pmos_gate[9], pmos_pads[9][1], track[1])
+    cell.metal1(pmos_pads[9][0], pmos_pads[9][1], b_line + strip / 2, pmos_pads[9][3])
+    cell.metal1(b_line - strip / 2, under, b_line + strip / 2, pmos_pads[9][3])
+
+    # P2 drain to its strap
+    cell.vertical(p2_drain, under, p2_drain_low)
+    landing(p2_drain, under_via_y)
+
+    # NMOS levels
+    row = (nmos_pads[1][1], nmos_pads[1][3])
+    row_via_y = round((row[0] + row[1]) / 2, 4)
+    track1 = (round(row[1] + m1.space, 4), round(row[1] + m1.space + m1.width, 4))
+    track2 = (round(track1[1] + m1.space, 4), round(track1[1] + m1.space + m1.width, 4))
+    track2_via_y = round(track2[0] + strip / 2, 4)
+    rail_bottom = round(frame.row - rail_half, 4)
+    if track2[1] > rail_bottom - m1.wide_space + 1e-9 or track2[0] + strip > rail_bottom - m1.space + 1e-9:
+        raise ValueError(f"{NAME}: the second NMOS track comes too close to the VDD rail")
+
+    # A bar and track
+    a_strap = pmos_columns["VDD"][0][0]
+    a_right = round(nmos_gate[1] - reach - m1.space, 4)
+    cell.metal1(a_strap - reach, row[0], a_right, row[1])
+    cell.vertical(nmos_gate[0], nmos_pads[0][1], track1[1])
+    cell.vertical(nmos_gate[3], nmos_pads[3][1], track1[1])
+    cell.metal1(nmos_gate[0] - half, track1[0], nmos_gate[3] + half, track1[1])
+    metal2.strap("A", a_strap, [row_via_y, pad_via_y])
+
+    # BN track and straps
+    landing(nmos_gate[1], row_via_y, across=True, area=True)
+    cell.metal1(nmos_gate[1] - reach, track2[0], n2_drain + reach, track2[1])
+    landing(nmos_gate[1], track2_via_y, across=True)
+    landing(n2_drain, track2_via_y, across=True)
+    metal2.strap("BN", p6_strap, [row_via_y, track2_via_y, under_via_y])
+    n2_drain_via_y = round(n2_drain_low + reach, 4)
+    landing(n2_drain, n2_drain_via_y)
+    metal2.strap("BN", p2_drain, [n2_drain_via_y, track2_via_y, under_via_y])
+
+    # B bar and pin line
+    cell.metal1(nmos_pads[4][0], row[0], b_line + strip / 2, row[1])
+    cell.vertical(nmos_gate[5], nmos_pads[5][1], row[1])
+    metal2.strap("B", b_line, [round(row[1] - reach, 4), under_via_y])
+
+    # AN to P1's strap
+    (n1_drain, n1_drain_low, n1_drain_high), = nmos_columns["AN"]
+    stub_y = round((n1_drain_low + n1_drain_high) / 2, 4)
+    cell.metal1(p1_drain - half, stub_y - half, n1_drain, stub_y + half)
+    cell.vertical(p1_drain, stub_y - half, row_via_y + reach)
+    landing(p1_drain, row_via_y)
+    metal2.strap("AN", p1_drain, [row_via_y, under_via_y])
+    # N5 joins N1's drain on a Metal2 jog under the stack, because VSS columns between them
+    # go down to the rail.
+    an_jog_y = round(max(rail_half + m1.space + strip / 2, (nmos_pads[2][1] + nmos_pads[2][3]) / 2), 4)
+    vss_left = nmos_columns["VSS"][1][0]
+    n5_via = snap(vss_left + half + m1.space + reach)
+    cell.metal1(n5_via - reach, nmos_pads[2][1], nmos_pads[2][2], nmos_pads[2][3])
+    cell.vertical(n1_drain, an_jog_y - strip / 2, n1_drain_low)
+    landing(n1_drain, an_jog_y, across=True)
+    landing(n5_via, an_jog_y, across=True)
+    metal2.jog("AN", [n1_drain, n5_via], an_jog_y)
+
+    # X strap and pin flag
+    (nmos_x, _, nmos_x_high), = nmos_columns["X"]
+    x_via_y = round(nmos_x_high - reach, 4)
+    landing(nmos_x, x_via_y)
+    metal2.run("X", nmos_x, x_via_y, x_jog_y)
+    flag_x = (round(vss_left + half + m1.space, 4), round(nmos_columns["DN1"][0][0] - half - m1.space, 4))
+    flag_y = snap((an_jog_y + metal2.half + x_via_y - metal2.reach) / 2)
 
     # pins
-    for net, (key, first, last) in PIN_STRETCHES.items():
-        low, high = levels[key]
-        spans = {via_span(key[0], key[1], place) for place in range(first, last + 1)}
-        if len(spans) != 1:
-            raise ValueError(f"{NAME}: the {net} pin widens its track both ways")
-        y0, y1 = spans.pop()
-        box = (place_x(first) - reach, y0, place_x(last) + reach, y1)
-        cell.pin(net, *box)
-    for net, (first, last, gate) in ROW_PINS.items():
-        row = nmos.pad(ends["nmos"][1][gate])
-        cell.pin(net, place_x(first) - reach, row[1], place_x(last) + reach, row[3])
+    cell.pin("A", a_strap + reach, row[0], a_right, row[1])
+    cell.pin("B", b_line - strip / 2, round(rail_half + m1.space, 4), b_line + strip / 2, row[0])
+    cell.pin("X", flag_x[0], round(flag_y - strip / 2, 4), flag_x[1], round(flag_y + strip / 2, 4))
 
-    # straps keep Mn.b from each other
-    places = sorted(STRAPS)
-    pitch = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) + rules.metal2.space
-    for a, b in zip(places, places[1:]):
-        if place_x(b) - place_x(a) < pitch - 1e-9:
-            raise ValueError(f"{NAME}: straps at places {a} and {b} come within Mn.b")
+    metal2.verify()
     return cell
 
 
