@@ -381,8 +381,9 @@ to S15.
        tracks fall on the cell at one of seven site positions; at the other six offsets no
        Via1 site cleared the straps. The access test took the cell origin on a track.
      - serious
-     - B, like A, has its pin on the contact row of its NMOS inverter over free places, and
-       the access test counts every pin at all seven track offsets.
+     - The access test counts every pin at all seven track offsets. xk_xor2_1 was then
+       redrawn in 16 sites with one PMOS diffusion, and each of its pins has at least two
+       access points at every offset.
      - tests/test_cells.py (at least two access points a pin at each offset).
    * - S15
      - Terminal centres off the 5 nm grid were accepted and gave GatPoly, Cont and Metal1

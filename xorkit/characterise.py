@@ -736,7 +736,7 @@ def characterise(cells, setup, jobs=None, run_root=None, netlists=None):
 # Liberty
 
 def read_area(cell, lef=None):
-    path = Path(lef or ROOT / "lef" / "xorkit.lef")
+    path = Path(lef or ROOT / "build" / "lef" / "xorkit.lef")
     if not path.is_file():
         raise CharError(f"{cell}: no LEF {path} for the area")
     text = path.read_text()

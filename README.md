@@ -48,7 +48,7 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | xk_fill_1 | none | 1 | 3.6288 | every signoff check passes |
 | xk_inv_4 | Y = !A, X4 | 9 | 32.6592 | every signoff check passes |
 | xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 14 | 50.8032 | every signoff check passes |
-| xk_xor2_1 | X = A ^ B, X1 | 20 | 72.576 | every signoff check passes |
+| xk_xor2_1 | X = A ^ B, X1 | 16 | 58.0608 | every signoff check passes |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
@@ -86,9 +86,9 @@ y = 5.81, where it merges with the NWell of a flipped kit cell in the upper row,
 abutted xorkit cells leave an NW.b notch. The ntap legs sit NW.e inside it.
 
 A gate contact sits above or below its finger's Activ inside the ring, so one stack holds
-any number of devices with shared or broken diffusion. A stack may put each diffusion
-contact and finger at a given centre, as xk_xor2_1 does on a grid of places one Metal2
-pitch apart. The kit's LU.d and LU.d1 allow tie Activ at most 6 um from a contact, so a
+any number of devices with shared or broken diffusion. A stack may also put each diffusion
+contact and finger at a given centre, for example on a grid of places one Metal2 pitch
+apart, so that a strap can stand on any terminal. The kit's LU.d and LU.d1 allow tie Activ at most 6 um from a contact, so a
 ring wider than 16 sites has its side legs contacted along their length and tied on Metal1
 to its rail, and the PCell refuses a ring that its contacts cannot reach (29 sites and
 more even with the legs tied). A finger holds at most 1.93 um
