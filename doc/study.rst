@@ -26,7 +26,7 @@ The published gains are context and not pass marks. On SG13G2 the kit's single-o
 XOR2 is faster and smaller than either xorkit cell. The section III cell is the slowest:
 its XN output follows X through an inverter, and X is passed from the input pins, so the
 FO4 load of the pass paths falls on the inputs' buffers. Its rows in the benches, from the
-signoff run of commit cb5bd2a:
+signoff run of commit f93e141:
 
 =========================  ======  =======  =======
 Figure                     typ     slow     fast
@@ -64,11 +64,13 @@ from the figures that each run saved.
 The second frame replaces the first, because for both XOR cells it is smaller and its
 worst toggle rate is not lower. xk_xorxnor2_kim22_1 takes 14 sites instead of 17, the
 wiring on its inverted-A node falls from 7.30 to 3.37 fF, and its worst toggle rate rises
-from 0.400 to 0.482 GHz. xk_xor2_1 takes 20 sites instead of 24 at the same device
-widths, and its worst toggle rate rises from 0.935 to 0.974 GHz. A first drawing of
-xk_xor2_1 with 1.15 um pull-up pairs fitted three PMOS tracks but toggled at only 0.879 GHz
-(the signoff run of commit d0bdf42), so the pull-ups keep the first frame's widths and B is
-joined on a Metal2 bar instead of a third track. The library carries the second frame
+from 0.400 to 0.482 GHz. xk_xor2_1 takes 16 sites instead of 24 at the same device
+widths, and its worst toggle rate rises from 0.935 to 1.33 GHz. Two earlier drawings of
+xk_xor2_1 on the second frame stood its terminals on a grid of places one Metal2 pitch
+apart and took 20 sites: with 1.15 um pull-up pairs it toggled at 0.879 GHz (the signoff
+run of commit d0bdf42), and with the first frame's widths at 0.974 GHz (the CI run of
+commit 6690828). The 16-site drawing runs every PMOS device on one diffusion whose series
+nodes are contacted and joined, which carries less wiring and a lighter input load. The library carries the second frame
 only. The first frame's figures come from the signoff run of commit f45d9f6 and are kept
 in ``doc/frames/first.csv``.
 
@@ -124,7 +126,7 @@ table below puts the gate load of each node, counted from the schematic as above
 the capacitance of the capacitors on that node in the netlist that ``signoff extract``
 writes (build/extracted/xk_xorxnor2_kim22_1.spice, Magic's wiring capacitance to every
 other net). The figures come from the critical_path bench of the signoff run of commit
-cb5bd2a, which runs::
+f93e141, which runs::
 
     python -m xorkit.critical_path \
         --extracted build/extracted/xk_xorxnor2_kim22_1.spice \
@@ -147,7 +149,7 @@ Area
 ----
 
 Every xorkit cell is 7.56 um tall, two kit rows, and closes its devices in tap rings. The
-table gives each cell's ``area_um2`` from the signoff run of commit cb5bd2a beside the
+table gives each cell's ``area_um2`` from the signoff run of commit f93e141 beside the
 kit's sg13g2_xor2_1 and sg13g2_xnor2_1 (14.5152 um2 each, from the kit's LEF) and their
 sum, which gives the same two outputs as xk_xorxnor2_kim22_1. The last column is the share
 of the cell that the tap rings take together with their clearances, that is the tap Activ
@@ -160,7 +162,7 @@ Cell                            Area (um2)  Against the kit's pair  Rings and cl
 xk_fill_1                       3.6288      0.12                    8%
 xk_inv_4                        32.6592     1.12                    47%
 xk_xorxnor2_kim22_1             50.8032     1.75                    51%
-xk_xor2_1                       72.5760     2.50                    44%
+xk_xor2_1                       58.0608     2.00                    43%
 sg13g2_xor2_1                   14.5152     0.50                    none
 sg13g2_xnor2_1                  14.5152     0.50                    none
 sg13g2_xor2_1 + sg13g2_xnor2_1  29.0304     1.00                    none
@@ -169,9 +171,7 @@ sg13g2_xor2_1 + sg13g2_xnor2_1  29.0304     1.00                    none
 In the second frame one ring encloses every device of a half, so the ring share counts the
 room between the devices and the ring, and the open stretches of the window where the
 cells run their Metal1 tracks, which is why it is higher than the first frame's 32% and 34%
-for the XOR cells while the cells are smaller. xk_xor2_1 stands its terminals on a grid of
-places one Metal2 pitch apart, which costs width against a shared-diffusion row but lets a
-strap stand on any terminal.
+for the XOR cells while the cells are smaller.
 
 Demonstrator block
 ------------------
@@ -186,7 +186,7 @@ xk_xor2_1, 3 xk_inv_4, 4 xk_fill_1) and 15 kit logic cells (9 sg13g2_dfrbp_1, 3
 sg13g2_buf_4 and one sg13g2_inv_1 in the clock tree, 2 sg13g2_buf_1 added by the flow).
 
 At the slow corner (the kit's and xorkit's slow_1p08V_125C Liberty, the flow's
-6_final.spef) the worst setup slack is +1.895 ns at a 4.0 ns clock. That figure comes from
-``make block-sta`` on the block run of commit cb5bd2a (2026-12-20, 6 cores); it is
+6_final.spef) the worst setup slack is +1.986 ns at a 4.0 ns clock. That figure comes from
+``make block-sta`` on the block run of commit f93e141 (2026-12-20, 6 cores); it is
 reported and not gated. The Liberty does not yet carry the effects of
 design review rows X4 and X5, so the slack of the pass-transistor tree is optimistic.
