@@ -12,16 +12,29 @@ Two cores
 The chip machine is specified with two cores. The run below was restricted to two of this
 machine's eight cores with ``taskset -c 0,1`` (``nproc`` gives 2, and the characteriser and
 the flow take that many workers), while other work ran on the remaining six cores. It is
-the CI run of commit COMMIT2 on 2026-12-20, with the four central cells on the second frame,
+the CI run of commit b861ebd on 2026-12-20, with the four central cells on the second frame,
 three Liberty corners, the demonstrator block and the study benches.
 
 =====================  ========  ===================================================
 Step                   Time (s)  What it runs
 =====================  ========  ===================================================
-TABLE2
+system packages        0         checks make, patch and Icarus, installs what is missing
+make -k                740       .venv, layouts, LEF, ring check, Liberty, Verilog,
+                                 datasheets, the block
+  typ_1p20V_25C        181.5     characterisation of the four cells on 2 workers
+  slow_1p08V_125C      203.3     characterisation of the four cells on 2 workers
+  fast_1p32V_m40C      186.0     characterisation of the four cells on 2 workers
+  block flow           136       ORFS from Verilog to the final GDS
+make test              500       pytest (491 passed, 1 listed miss), ring check,
+                                 signoff run, of which arcs 401 s and spec with the
+                                 benches 409 s, side by side
+total                  1240
 =====================  ========  ===================================================
 
-The run stays within the 60 minute limit with MARGIN2 to spare.
+The run takes 20 min 40 s and stays within the 60 minute limit with 39 minutes to spare.
+Two earlier two-core runs of this change took 1243 s (commit a5abd80, whose characteriser
+still started eight workers on the two cores) and 1104 s (commit 6690828, with a 20-site
+xk_xor2_1).
 
 Six cores
 ---------
@@ -47,18 +60,18 @@ total                  564
 Characterisation per cell
 -------------------------
 
-From the characteriser's own log of the build of commit cb5bd2a on six cores, where each
-figure is the sum of the wall time of that cell's ngspice processes:
+From the characteriser's own log of the two-core run of commit b861ebd, where each figure
+is the sum of the wall time of that cell's ngspice processes:
 
 ===================  ==============  =====  ===============  ================  ================
 Cell                 Extraction (s)  Decks  typ ngspice (s)  slow ngspice (s)  fast ngspice (s)
 ===================  ==============  =====  ===============  ================  ================
-xk_fill_1            2.4             1      0.7              0.3               0.3
-xk_inv_4             2.8             2      21.1             20.9              18.8
-xk_xorxnor2_kim22_1  2.8             9      249.9            268.5             220.7
-xk_xor2_1            2.6             5      195.8            200.3             167.9
+xk_fill_1            1.6             1      0.2              0.3               0.3
+xk_inv_4             1.9             2      13.5             15.1              14.8
+xk_xorxnor2_kim22_1  1.6             9      166.7            189.8             165.0
+xk_xor2_1            2.4             5      167.4            179.5             167.2
 ===================  ==============  =====  ===============  ================  ================
 
-On the first frame the typical corner took 251.1 s of ngspice for xk_xorxnor2_kim22_1 and
-208.6 s for xk_xor2_1 (CI run of commit 1abec9d); the second frame's cells carry less
-wiring, and their arcs cost about the same.
+Characterisation takes 571 s of the 1240 s. The six cells still to come would add about
+that much again at today's cost per arc, so the cost of a characterised arc must come
+down before they go in.
