@@ -162,10 +162,7 @@ def build():
         raise ValueError(f"{NAME}: N6 and the N2 drain do not stand under their straps")
 
     # supplies
-    for x, _, top in nmos_columns["VSS"]:
-        cell.vertical(x, 0.0, top)
-    for x, low, _ in pmos_columns["VDD"]:
-        cell.vertical(x, frame.row, low)
+    cell.source_ties(nmos, pmos)
 
     # PMOS levels
     rail_top = round(frame.row + rail_half, 4)
