@@ -339,3 +339,103 @@ def test_library_reads_in_opensta_and_yosys(written, tmp_path):
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     print(yosys.stdout[-400:])
     assert yosys.returncode == 0 and "ERROR" not in yosys.stdout and "Warning" not in yosys.stdout
+
+
+# dual-output and pass-driven cells
+
+DUAL = catalog.CellInfo("char_xorxnor2", ["A", "B"], ["X", "XN"], {"X": "A ^ B", "XN": "~(A ^ B)"},
+                        max_capacitance={"X": 0.021}, driven_from={"XN": "X"}, pass_driven=("X",))
+
+
+def test_driven_output_sees_its_driver_at_max_capacitance():
+    setup = ch.prepare(CORNER, SLEWS, LOADS)
+    assert ch.side_loads(setup, DUAL, "XN") == {"X": 0.021}
+    assert ch.side_loads(setup, DUAL, "X") == {"XN": 0.001}
+    arc = next(a for g in ch.plan_arcs(DUAL) if g.output == "XN" for a in g.arcs)
+    deck, _ = ch.arc_deck(setup, DUAL, CASES / "char_xorxnor2.spice", ["A", "B", "X", "XN", "VDD", "VSS"], [], arc)
+    print([line for line in deck.splitlines() if line.startswith("cside")])
+    assert "cside_x x 0 2.1e-14" in deck.splitlines()
+
+
+@pytest.mark.parametrize("value", [0.0211, 0.0209])
+def test_max_capacitance_off_the_grid_fails(value):
+    setup = ch.prepare(CORNER, SLEWS, LOADS)
+    info = catalog.CellInfo(DUAL.name, DUAL.inputs, DUAL.outputs, DUAL.functions, max_capacitance={"X": value},
+                            driven_from={"XN": "X"})
+    with pytest.raises(ch.CharError, match=f"max_capacitance {value:g} pF of X is no load of the grid"):
+        ch.side_loads(setup, info, "XN")
+
+
+def test_driver_without_max_capacitance_fails():
+    setup = ch.prepare(CORNER, SLEWS, LOADS)
+    info = catalog.CellInfo(DUAL.name, DUAL.inputs, DUAL.outputs, DUAL.functions, driven_from={"XN": "X"})
+    with pytest.raises(ch.CharError, match="XN is driven from X, which has no max_capacitance"):
+        ch.side_loads(setup, info, "XN")
+    info = catalog.CellInfo(DUAL.name, DUAL.inputs, DUAL.outputs, DUAL.functions, driven_from={"XN": "Z"})
+    with pytest.raises(ch.CharError, match="Z is no output"):
+        ch.side_loads(setup, info, "XN")
+
+
+def test_loaded_pin_charge_tops_the_range_in_either_order():
+    light = [((("B", 0),), {"rise": [0.010, 0.012], "fall": [0.011, 0.011]})]
+    heavy = {"rise": [0.030, 0.020], "fall": [0.009, 0.010]}
+    lighter = {"rise": [0.011], "fall": [0.031]}
+    for loaded in ([heavy, lighter], [lighter, heavy]):
+        caps = ch.pin_capacitance(light, loaded)
+        print(caps)
+        assert caps["rise"] == (pytest.approx(0.011), 0.010, 0.030)
+        assert caps["fall"] == (pytest.approx(0.011), 0.011, 0.031)
+
+
+def booking_run(order):
+    """A run of two arcs of one edge with made-up internal energies in J, in the given order."""
+    info = DUAL
+    arcs = {arc.output: arc for group in ch.plan_arcs(info) for arc in group.arcs if arc.pin == "A" and arc.side == (("B", 0),)}
+    point = lambda j: ch.Point(0, j, "rise", 0.0186, LOADS[j], 1.0, 0.001)
+    internal = {"X": [10e-15, 14e-15, 30e-15], "XN": [25e-15, 21e-15, 40e-15]}
+    run = ch.CellRun(info)
+    for output in order:
+        energies = [(point(j), "rise", internal[output][j], 0.0) for j in range(3)]
+        tables = {key: {edge: [[None] * 3] for edge in ("rise", "fall")} for key in ("delay", "slew", "energy")}
+        run.arcs[arcs[output]] = {"tables": tables, "caps": {"rise": [0.0], "fall": [0.0]}, "energies": energies}
+    return run, arcs
+
+
+def test_two_output_edge_booked_to_add_up_in_either_order():
+    # X: base 10 fJ at the smallest loads shared equally; XN adds 21 - 25 and 40 - 25 fJ
+    for order in (["X", "XN"], ["XN", "X"]):
+        run, arcs = booking_run(order)
+        ch.book_energy(ch.prepare(CORNER, SLEWS[:1], LOADS), run)
+        x = run.arcs[arcs["X"]]["tables"]["energy"]["rise"][0]
+        xn = run.arcs[arcs["XN"]]["tables"]["energy"]["rise"][0]
+        print(order, x, xn)
+        assert x == pytest.approx([5e-3, 9e-3, 25e-3])
+        assert xn == pytest.approx([5e-3, 1e-3, 20e-3])
+        assert x[0] + xn[0] == pytest.approx(10e-3)
+
+
+def test_edge_with_a_missing_output_arc_fails():
+    run, arcs = booking_run(["X", "XN"])
+    del run.arcs[arcs["XN"]]
+    with pytest.raises(ch.CharError, match="2 outputs switch, 1 arcs were run"):
+        ch.book_energy(ch.prepare(CORNER, SLEWS[:1], LOADS), run)
+
+
+def test_kit_template_without_an_axis_fails(tmp_path, monkeypatch):
+    kit = ch.kit_root()
+    fake = tmp_path / "kit" / "ihp-sg13g2"
+    path = fake / ch.KIT_LIBRARY.format(corner=CORNER)
+    path.parent.mkdir(parents=True)
+    text = (kit / ch.KIT_LIBRARY.format(corner=CORNER)).read_text()
+    start = text.index(f"lu_table_template ({ch.DELAY_TEMPLATE})")
+    end = text.index("index_2", start)
+    path.write_text(text[:end] + "nokit_axis" + text[end + len("index_2"):])
+    monkeypatch.setattr(ch, "kit_root", lambda: fake)
+    with pytest.raises(ch.CharError, match=f"template {ch.DELAY_TEMPLATE} has no grid"):
+        ch.prepare(CORNER)
+
+
+def test_missing_netlist_names_the_cell(tmp_path):
+    error = run_one(tmp_path, tmp_path / "nokit.spice")
+    print(error)
+    assert error == f"xk_inv_4: no netlist {tmp_path / 'nokit.spice'}"

@@ -11,6 +11,9 @@ class CellInfo:
     functions: dict = field(default_factory=dict)  # output -> Verilog expression
     physical: bool = False
     levels: dict = field(default_factory=dict)  # output -> (highest 0, lowest 1) in V or "vdd - 0.1"
+    max_capacitance: dict = field(default_factory=dict)  # output -> pF, one of the grid's loads
+    driven_from: dict = field(default_factory=dict)  # output -> the output whose node drives it
+    pass_driven: tuple = ()  # outputs that pass devices connect to input pins
 
     @property
     def ports(self):
@@ -21,7 +24,9 @@ CELLS = {
     "xk_fill_1": CellInfo("xk_fill_1", physical=True),
     "xk_inv_4": CellInfo("xk_inv_4", ["A"], ["Y"], {"Y": "~A"}),
     "xk_xorxnor2_kim22_1": CellInfo("xk_xorxnor2_kim22_1", ["A", "B"], ["X", "XN"],
-                                    {"X": "A ^ B", "XN": "~(A ^ B)"}),
+                                    {"X": "A ^ B", "XN": "~(A ^ B)"},
+                                    max_capacitance={"X": 0.0234}, driven_from={"XN": "X"},
+                                    pass_driven=("X",)),
     "xk_xor2_1": CellInfo("xk_xor2_1", ["A", "B"], ["X"], {"X": "A ^ B"}),
 }
 

@@ -5,15 +5,23 @@ and slews from 20% to 80% of the output's swing, which is 0 to VDD unless the ce
 its output levels. Times are in ns, capacitances in pF, energies in pJ and leakage in pW.
 
 Internal energy of an edge is VDD times the mean of the charge drawn from VDD and the
-charge sunk into VSS over the edge, less half the energy VDD * C_L * dV that the load
+charge sunk into VSS over the edge, less half the energy VDD * C_L * dV that each load
 takes on that edge, less leakage over the same window. This is the kit's split, found by
 simulating the kit's own inverters against their tables. Over a rising and a falling edge
-it adds up to the energy drawn from VDD less C_L * VDD^2 for the load, less leakage. Charge
+it adds up to the energy drawn from VDD less C_L * VDD^2 for the loads, less leakage. Charge
 that a pass device takes from a side input counts as drawn from VDD where that input is
 held high and as sunk into VSS where it is held low. Charge that the switching input passes
 on beyond its own pin capacitance counts on the same split as charge drawn from a supply,
-so that a pass-transistor output charged from an input does not come out negative. An
-edge that switches several outputs shares its energy equally among them.
+so that a pass-transistor output charged from an input does not come out negative.
+
+An edge that switches several outputs is booked so that the outputs' internal energies at
+their own loads add up to the edge's internal energy. The edge at the smallest loads is
+shared equally, and each output adds what its own load costs beyond that, taken from its
+own arc with the other outputs' loads held. Outputs are taken to add independently.
+
+Every output but the one measured carries the grid's smallest load, except that an output
+driven from another output's node (XN from X) is characterised with that output at its
+max_capacitance, which bounds its delay from above.
 
 An arc whose sense depends on the other inputs gets one timing group for each of their
 states, with `when`, and a default group that holds, at each point and edge, the delay and
@@ -21,11 +29,12 @@ slew of the slowest state. An arc of one sense over several states gets only tha
 group. Default internal power is the mean over the states.
 
 Input capacitance is the charge that the driving source delivers over the whole edge at
-the smallest load, less the pin's static gate current, divided by the swing. Larger loads
-are left out because a pin that drives a pass device also carries load charge, which
-belongs to the driver's delay and not to the pin. The pin takes the side state that gives
-the most, and its ranges cover every state and slew. Leakage is the power that every
-source delivers in a DC operating point, so gate current into an input held high counts.
+the smallest loads, less the pin's static gate current, divided by the swing. The pin takes
+the side state that gives the most. Its ranges cover every state and slew, and the top of
+each range is also measured with every pass-driven output at its max_capacitance, because
+the pin's driver then charges that load through the pass devices. OpenSTA takes the top of
+the range in a max-delay analysis. Leakage is the power that every source delivers in a DC
+operating point, so gate current into an input held high counts.
 """
 
 import argparse
@@ -73,11 +82,15 @@ SETTLE_EXTENSIONS = 3
 STEPS_PER_EDGE = 20
 SETTLED_SHARE = 0.02
 
-# The step is also held to a twentieth of the fastest output edge at the load, because
-# behind a slow input ramp the output switches far faster than the ramp, and steps of a
-# twentieth of the ramp gave slews up to 40% wrong on the smallest load.
+# The first step is a twentieth of the input ramp or of the fastest output edge at the
+# load, whichever is shorter. After it the truncation error sets the step, with its
+# tolerance cut from 7 to 0.15 and the largest step a twentieth of the window. A fixed step
+# that small gave the same tables within 1.2% in 2.7 times the time, and the default
+# tolerance with steps of a twentieth of the ramp gave slews up to 40% wrong.
 FASTEST_EDGE_NS = 0.04
 FASTEST_EDGE_NS_PER_PF = 0.8
+TRUNCATION_TOLERANCE = 0.05
+WINDOW_STEPS = 20
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -297,8 +310,11 @@ def prepare(corner_name, slews=None, loads=None):
     if not (math.isclose(float(conditions.value("voltage")), corner.vdd)
             and math.isclose(float(conditions.value("temperature")), corner.temp)):
         raise CharError(f"{path}: operating conditions differ from corner {corner.name}")
-    template = kit.find("lu_table_template", DELAY_TEMPLATE)
-    grid = [[float(v) for v in liberty.unquote(template.value(key)[0]).split(",")] for key in ("index_1", "index_2")]
+    try:
+        template = kit.find("lu_table_template", DELAY_TEMPLATE)
+        grid = [[float(v) for v in liberty.unquote(template.value(key)[0]).split(",")] for key in ("index_1", "index_2")]
+    except (liberty.LibertyError, ValueError) as error:
+        raise CharError(f"{path}: template {DELAY_TEMPLATE} has no grid ({error})") from error
     pct = {key: float(kit.value(key)) for key in HEADER_KEYS if "threshold_pct" in key}
     return Setup(corner, kit, list(slews or grid[0]), list(loads or grid[1]), pct)
 
@@ -342,6 +358,7 @@ def deck_head(setup, cell, netlist, ports, title, params):
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         ".option seed=1",
+        f".option trtol={TRUNCATION_TOLERANCE:g}",
         ".param " + " ".join(f"{k}={v}" for k, v in params.items()),
         f"xdut {' '.join(p.lower() for p in ports)} {cell}",
         f"vvdd vdd 0 {setup.vdd:g}",
@@ -383,6 +400,35 @@ def thresholds(setup, info, output):
     return low, high
 
 
+def grid_load(setup, info, output):
+    """An output's max_capacitance, which must be a load of the grid."""
+    value = info.max_capacitance.get(output, max(setup.loads))
+    if not any(math.isclose(value, load) for load in setup.loads):
+        raise CharError(f"{info.name}: max_capacitance {value:g} pF of {output} is no load of the grid "
+                        f"({', '.join(f'{load:g}' for load in setup.loads)})")
+    return value
+
+
+def side_loads(setup, info, output):
+    """Loads in pF on the outputs not measured in an arc of this output."""
+    for name in [*info.driven_from, *info.driven_from.values(), *info.pass_driven, *info.max_capacitance]:
+        if name not in info.outputs:
+            raise CharError(f"{info.name}: {name} is no output")
+    loads = {}
+    for other in info.outputs:
+        if other == output:
+            continue
+        if info.driven_from.get(output) == other:
+            if other not in info.max_capacitance:
+                raise CharError(f"{info.name}: {output} is driven from {other}, which has no max_capacitance")
+            loads[other] = grid_load(setup, info, other)
+        else:
+            loads[other] = min(setup.loads)
+    if output in info.driven_from and info.driven_from[output] not in loads:
+        raise CharError(f"{info.name}: {output} is driven from {info.driven_from[output]}, which is no other output")
+    return loads
+
+
 def arc_deck(setup, info, netlist, ports, devices, arc):
     """Deck for one arc, both input edges at every grid point."""
     pin, out = arc.pin.lower(), arc.output.lower()
@@ -393,6 +439,9 @@ def arc_deck(setup, info, netlist, ports, devices, arc):
     for name, value in arc.side:
         lines.append(f"vs_{name.lower()} {name.lower()} 0 {value * vdd:g}")
     lines.append(f"cload {out} 0 'load'")
+    others = side_loads(setup, info, arc.output)
+    for name, load in others.items():
+        lines.append(f"cside_{name.lower()} {name.lower()} 0 {seconds(load * 1e-12)}")
 
     # integrate source charges in the simulator itself, because meas integ takes
     # trapezoids where ngspice took Euler steps at breakpoints and misses 1% of the charge
@@ -425,7 +474,7 @@ def arc_deck(setup, info, netlist, ports, devices, arc):
                     f"alterparam v1={vdd if edge == 'rise' else 0:g}",
                     "reset",
                 ]
-                lines += attempt_lines(point, arc, edge, out_edge, levels, 0)
+                lines += attempt_lines(point, arc, edge, out_edge, levels, 0, list(others))
                 if len(points) == 1:
                     lines += probe_lines(devices)
                 lines += ["destroy all"]
@@ -441,19 +490,21 @@ def sources(arc):
     return found + [(f"x{name.lower()}", f"vs_{name.lower()}", "high" if value else "low") for name, value in arc.side]
 
 
-def arc_probes(arc):
-    return ["dly", "tlo", "thi", "y0", "y1"] + [f"{kind}{tag}{n}" for tag, _, _ in sources(arc)
-                                                for kind, n in (("i", 0), ("q", 0), ("q", 1))]
+def arc_probes(arc, others=()):
+    return (["dly", "tlo", "thi", "y0", "y1"] + [f"{kind}{tag}{n}" for tag, _, _ in sources(arc)
+                                                 for kind, n in (("i", 0), ("q", 0), ("q", 1))]
+            + [f"o{name.lower()}{n}" for name in others for n in (0, 1)])
 
 
-def attempt_lines(point, arc, edge, out_edge, levels, attempt):
+def attempt_lines(point, arc, edge, out_edge, levels, attempt, others=()):
     """One transient of a point, and a longer one nested in it for an output that has not settled."""
     pin, out = arc.pin.lower(), arc.output.lower()
     stop = point.stop + (2 ** attempt - 1) * SETTLE_NS_PER_PF * point.load
     k, t_end = point.key, seconds(stop * 1e-9)
+    largest = max(point.step, stop / WINDOW_STEPS)
     lines = [
         f"echo @@ try {k} {t_end}",
-        f"tran {seconds(point.step * 1e-9)} {seconds((stop + point.step) * 1e-9)} 0 {seconds(point.step * 1e-9)}",
+        f"tran {seconds(point.step * 1e-9)} {seconds((stop + point.step) * 1e-9)} 0 {seconds(largest * 1e-9)}",
         f"meas tran {k}_dly trig v({pin}) val={levels['in']:g} {edge}=1 targ v({out}) val={levels['out']:g} {out_edge}=LAST",
         f"meas tran {k}_tlo when v({out})={levels['lower']:.6g} {out_edge}=LAST",
         f"meas tran {k}_thi when v({out})={levels['upper']:.6g} {out_edge}=LAST",
@@ -464,9 +515,12 @@ def attempt_lines(point, arc, edge, out_edge, levels, attempt):
         lines += [f"meas tran {k}_i{tag}0 find i({source}) at=0",
                   f"meas tran {k}_q{tag}0 find v(q{tag}) at=0",
                   f"meas tran {k}_q{tag}1 find v(q{tag}) at={t_end}"]
+    for name in others:
+        lines += [f"meas tran {k}_o{name.lower()}0 find v({name.lower()}) at=0",
+                  f"meas tran {k}_o{name.lower()}1 find v({name.lower()}) at={t_end}"]
     if attempt < SETTLE_EXTENSIONS:
         lines.append(f"if abs({k}_y1 - {levels['target']:.6g}) > {levels['tolerance']:.6g}")
-        lines += ["  " + line for line in ["destroy all", *attempt_lines(point, arc, edge, out_edge, levels, attempt + 1)]]
+        lines += ["  " + line for line in ["destroy all", *attempt_lines(point, arc, edge, out_edge, levels, attempt + 1, others)]]
         lines.append("end")
     return lines
 
@@ -559,8 +613,9 @@ def run_arc(setup, info, netlist, ports, devices, arc, folder):
     grid = len(setup.slews) * len(setup.loads)
     returncode, text, values = run_ngspice(folder, deck, info.name, arc.label, grid)
     errors = check_log(info.name, arc.label, folder, returncode, text, devices)
+    others = side_loads(setup, info, arc.output)
     for point in points:
-        for probe in arc_probes(arc):
+        for probe in arc_probes(arc, others):
             if f"{point.key}_{probe}" not in values:
                 raise CharError(f"{info.name} {arc.label} at {point.where}: measurement {probe} failed (log {folder}/deck.log)")
     if errors:
@@ -569,16 +624,20 @@ def run_arc(setup, info, netlist, ports, devices, arc, folder):
 
 
 def figures(setup, info, arc, points, values):
-    """Tables of one arc by output edge, and the pin's charge per input edge."""
+    """Delay and slew tables of one arc by output edge; per point, the internal energy
+    before the pin's own charge is taken out and the charge through the pin."""
     vdd = setup.vdd
     low, high = thresholds(setup, info, arc.output)
+    others = side_loads(setup, info, arc.output)
     shape = (len(setup.slews), len(setup.loads))
     tables = {key: {edge: [[None] * shape[1] for _ in range(shape[0])] for edge in ("rise", "fall")}
               for key in ("delay", "slew", "energy")}
     caps = {"rise": [], "fall": []}
+    loaded_caps = {"rise": [], "fall": []}
+    loaded = arc.output in info.pass_driven and grid_load(setup, info, arc.output)
     energies = []
     for point in points:
-        v = {probe: values[f"{point.key}_{probe}"] for probe in arc_probes(arc)}
+        v = {probe: values[f"{point.key}_{probe}"] for probe in arc_probes(arc, others)}
         rising_out = (point.edge == "rise") == (arc.sense == "positive_unate")
         out_edge = "rise" if rising_out else "fall"
         where = f"{info.name} {arc.label} at {point.where}"
@@ -603,20 +662,59 @@ def figures(setup, info, arc, points, values):
             delivered[tag] = -(v[f"q{tag}1"] - v[f"q{tag}0"]) + v[f"i{tag}0"] * switch + after * (window - switch)
         drawn = sum(delivered[tag] if side == "high" else -delivered[tag] for tag, _, side in sources(arc) if side != "pin")
         energy = vdd * drawn / 2 - 0.5 * vdd * point.load * 1e-12 * abs(v["y1"] - v["y0"])
+        for name, load in others.items():
+            energy -= 0.5 * vdd * load * 1e-12 * abs(v[f"o{name.lower()}1"] - v[f"o{name.lower()}0"])
         through_pin = delivered["in"] if point.edge == "rise" else -delivered["in"]
         tables["delay"][out_edge][point.i][point.j] = v["dly"] * 1e9
         tables["slew"][out_edge][point.i][point.j] = slew * 1e9
         energies.append((point, out_edge, energy, through_pin))
         if point.load == min(setup.loads):
             caps[point.edge].append(through_pin / vdd * 1e12)
+        if loaded and math.isclose(point.load, loaded):
+            loaded_caps[point.edge].append(through_pin / vdd * 1e12)
+    return {"tables": tables, "caps": caps, "loaded_caps": loaded_caps, "energies": energies}
 
-    # charge that the pin passes on beyond its own capacitance goes to the load, so it
-    # counts as drawn from a supply on the same split
-    for point, out_edge, energy, through_pin in energies:
-        pin_charge = sum(caps[point.edge]) / len(caps[point.edge]) * 1e-12 * vdd
-        energy += vdd * (through_pin - pin_charge) / 2
-        tables["energy"][out_edge][point.i][point.j] = energy / arc.toggles * 1e12
-    return {"tables": tables, "caps": caps}
+
+def book_energy(setup, run):
+    """Energy tables of every arc, in pJ, from each arc's internal energy per point."""
+    vdd = setup.vdd
+    info = run.info
+    by_state = {}
+    for arc in run.arcs:
+        by_state.setdefault((arc.pin, arc.side), []).append(arc)
+
+    # the pin's own charge per edge, from arcs at the smallest loads
+    own = {}
+    for state, arcs in by_state.items():
+        light = [arc for arc in arcs if arc.output not in info.driven_from]
+        if not light:
+            raise CharError(f"{info.name} {arcs[0].label}: every output switched by this edge is driven from another")
+        caps = run.arcs[light[0]]["caps"]
+        own[state] = {edge: sum(caps[edge]) / len(caps[edge]) * 1e-12 * vdd for edge in ("rise", "fall")}
+
+    # charge that the pin passes on beyond its own capacitance goes to a load, so it counts
+    # as drawn from a supply on the same split
+    internal = {}
+    for arc, result in run.arcs.items():
+        pin_charge = own[(arc.pin, arc.side)]
+        internal[arc] = {(point.i, point.j, point.edge): (energy + vdd * (through_pin - pin_charge[point.edge]) / 2, out_edge)
+                         for point, out_edge, energy, through_pin in result["energies"]}
+
+    # share the edge at the smallest loads, then add each output's own load
+    for state, arcs in by_state.items():
+        if len(arcs) != arcs[0].toggles:
+            raise CharError(f"{info.name} {arcs[0].label}: {arcs[0].toggles} outputs switch, {len(arcs)} arcs were run")
+        reference = next(arc for arc in arcs if arc.output not in info.driven_from)
+        share = 1 / len(arcs)
+        for arc in arcs:
+            table = run.arcs[arc]["tables"]["energy"]
+            for (i, j, edge), (energy, out_edge) in internal[arc].items():
+                base = internal[reference][(i, 0, edge)][0]
+                if arc is reference:
+                    booked = energy - (1 - share) * base
+                else:
+                    booked = energy - internal[arc][(i, 0, edge)][0] + share * base
+                table[out_edge][i][j] = booked * 1e12
 
 
 def run_leakage(setup, info, netlist, ports, devices, folder):
@@ -730,6 +828,12 @@ def characterise(cells, setup, jobs=None, run_root=None, netlists=None):
         work = [(run, arc) for run in runs.values() if not run.error
                 for arc in [a for group in run.groups for a in group.arcs] + [None]]
         list(pool.map(lambda item: deck(*item), work))
+    for run in runs.values():
+        if not run.error and run.arcs:
+            try:
+                book_energy(setup, run)
+            except CharError as error:
+                fail(run, error)
     return runs
 
 
@@ -765,7 +869,7 @@ def output_pin(setup, cell, run, output):
     pin.text("function", liberty_function(parse_function(info.functions[output])))
     pin.text("related_power_pin", "VDD")
     pin.text("related_ground_pin", "VSS")
-    pin.attr("max_capacitance", max(setup.loads))
+    pin.attr("max_capacitance", grid_load(setup, info, output))
     pin.attr("min_capacitance", min(setup.loads))
     power = []
     for group in [g for g in run.groups if g.output == output]:
@@ -796,9 +900,9 @@ def timing_group(setup, pin, related, sense, arc, data):
     tables_of(setup, group, TIMING_TABLES, data)
 
 
-def pin_capacitance(results):
+def pin_capacitance(results, loaded=()):
     """Per input edge of a pin, from (side state, charges) pairs: the largest mean over one
-    side state, and the range of every point."""
+    side state, and the range of every point, whose top also covers the loaded charges."""
     by_state = {}
     for side, caps in results:
         entry = by_state.setdefault(side, {"rise": [], "fall": []})
@@ -808,15 +912,21 @@ def pin_capacitance(results):
     for edge in ("rise", "fall"):
         means = [sum(state[edge]) / len(state[edge]) for state in by_state.values()]
         values = [c for state in by_state.values() for c in state[edge]]
-        figures[edge] = (max(means), min(values), max(values))
+        heavy = [c for caps in loaded for c in caps[edge]]
+        figures[edge] = (max(means), min(values), max(values + heavy))
     return figures
 
 
 def input_pin(setup, cell, run, name):
-    results = [(arc.side, result["caps"]) for arc, result in run.arcs.items() if arc.pin == name]
+    info = run.info
+    results = [(arc.side, result["caps"]) for arc, result in run.arcs.items()
+               if arc.pin == name and arc.output not in info.driven_from]
     if not results:
-        raise CharError(f"{run.info.name}: input {name} has no arc, so no capacitance")
-    caps = pin_capacitance(results)
+        raise CharError(f"{info.name}: input {name} has no arc, so no capacitance")
+    loaded = [result["loaded_caps"] for arc, result in run.arcs.items() if arc.pin == name and arc.output in info.pass_driven]
+    if any(not caps["rise"] or not caps["fall"] for caps in loaded):
+        raise CharError(f"{info.name}: input {name} has no charge at the max_capacitance of a pass-driven output")
+    caps = pin_capacitance(results, loaded)
     pin = cell.group("pin", name)
     pin.text("direction", "input")
     pin.text("related_power_pin", "VDD")

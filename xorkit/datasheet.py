@@ -25,9 +25,14 @@ NOTES = {
     "xk_xorxnor2_kim22_1": [
         "In three of the four input states X is passed from an input pin through one pass "
         "device, so the drive of X and its delay depend on the cell that drives A and B, and "
-        "that driver carries the load on X. The tables were measured from a stiff ramp.",
-        "XN is driven from the X node, so XN switches later when X carries a large load; the "
-        "tables hold X unloaded while XN is measured.",
+        "that driver carries the load on X. The tables were measured from a stiff ramp. The top "
+        "of each input's capacitance range is its charge with 23.4 fF on X, the max_capacitance "
+        "of X, so X cannot drive A or B of another such cell within that limit. Put a buffer "
+        "between them.",
+        "XN is driven from the X node, so XN switches later when X carries a large load. The XN "
+        "tables hold X at its max_capacitance of 23.4 fF and bound XN's delay from above. With "
+        "1 fF on X and 300 fF on XN they are 6% to 16% slower than the extracted cell in xorkit.dual_output at the "
+        "typical corner.",
     ],
 }
 
@@ -73,12 +78,24 @@ def datasheet(cell, libraries, site_width=0.48):
     for pin in info.inputs:
         caps = [f"{float(libraries[c].find('cell', cell).find('pin', pin).attributes['capacitance']) * 1000:.2f}"
                 for c in CORNERS]
-        rows.append([pin, "input", *caps])
+        ranges = group.find("pin", pin).complex
+        for key in ("rise_capacitance_range", "fall_capacitance_range"):
+            if key not in ranges:
+                raise LibertyError(f"{cell}: pin {pin} has no {key}")
+        top = max(float(ranges[key][1]) for key in ("rise_capacitance_range", "fall_capacitance_range"))
+        rows.append([pin, "input", *caps, f"{top * 1000:.2f}"])
     for pin in info.outputs:
-        rows.append([pin, "output", "", "", ""])
-    rows += [["VDD", "power", "", "", ""], ["VSS", "ground (both outer rails)", "", "", ""]]
-    lines += ["Pins", "----", ""]
-    lines += _table(["Pin", "Direction", "C typ (fF)", "C slow (fF)", "C fast (fF)"], rows) + [""]
+        attributes = group.find("pin", pin).attributes
+        if "max_capacitance" not in attributes:
+            raise LibertyError(f"{cell}: pin {pin} has no max_capacitance")
+        limit = float(attributes["max_capacitance"])
+        rows.append([pin, "output", "", "", "", f"{limit * 1000:g}"])
+    rows += [["VDD", "power", "", "", "", ""], ["VSS", "ground (both outer rails)", "", "", "", ""]]
+    lines += ["Pins", "----", "",
+              "An input's capacitance is its own, at the smallest loads. The last column gives the top of "
+              "its range at the typical corner, which OpenSTA takes as the driver's load in a max-delay "
+              "analysis, and for an output its max_capacitance.", ""]
+    lines += _table(["Pin", "Direction", "C typ (fF)", "C slow (fF)", "C fast (fF)", "Max C typ (fF)"], rows) + [""]
 
     # timing
     if info.outputs:

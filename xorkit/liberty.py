@@ -181,6 +181,33 @@ def parse(text):
     return [item for item in top.items if isinstance(item, Group)]
 
 
+def arc_table(cell, pin, related, when, kind, group="timing"):
+    """(index_1, index_2, rows) of one table of an output pin's timing or internal_power
+    group, by related pin and `when` ("" for the group without one)."""
+    where = f"{cell.name} {related}->{pin}" + (f" when {when}" if when else "") + f" {kind}"
+    output = cell.find("pin", pin)
+    for item in output.items:
+        if not (isinstance(item, Group) and item.kind == group):
+            continue
+        keys = {getattr(i, "key", None) for i in item.items}
+        if unquote(item.value("related_pin")) != related or (unquote(item.value("when")) if "when" in keys else "") != when:
+            continue
+        table = next((i for i in item.items if isinstance(i, Group) and i.kind == kind), None)
+        if table is None:
+            raise LibertyError(f"{where}: no table")
+        axes = []
+        for axis in ("index_1", "index_2"):
+            if axis not in {getattr(i, "key", None) for i in table.items}:
+                raise LibertyError(f"{where}: the table has no {axis}")
+            axes.append([float(x) for x in unquote(table.value(axis)[0]).split(",")])
+        rows = [[float(x) for x in unquote(row).split(",")] for row in table.value("values")]
+        if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
+            raise LibertyError(f"{where}: {len(rows)} rows do not fit index_1 and index_2 of "
+                               f"{len(axes[0])} and {len(axes[1])} points")
+        return axes[0], axes[1], rows
+    raise LibertyError(f"{where}: no {group} group")
+
+
 def read_header(path):
     """The library group of a Liberty file up to its first cell."""
     with open(path) as source:

@@ -12,7 +12,9 @@ module prbs_parity (
   wire [6:0] state;
   wire       feedback;
   wire [3:0] kim22_level1;
+  wire [3:0] kim22_level1_restored;
   wire [1:0] kim22_level2;
+  wire [1:0] kim22_level2_restored;
   wire       kim22_parity;
   wire       kim22_parity_q;
   wire [3:0] xor2_level1;
@@ -39,13 +41,22 @@ module prbs_parity (
   assign prbs = state[6];
 
   // parity tree of xk_xorxnor2_kim22_1
+  // X is pass-driven, so an A or B pin carries up to X's max_capacitance beyond its own
+  // capacitance, and one X cannot drive the next level within its own limit. A kit buffer
+  // restores each X before the next level.
   xk_xorxnor2_kim22_1 kim22_tree_0 (.A(state[0]), .B(state[1]), .X(kim22_level1[0]), .XN());
   xk_xorxnor2_kim22_1 kim22_tree_1 (.A(state[2]), .B(state[3]), .X(kim22_level1[1]), .XN());
   xk_xorxnor2_kim22_1 kim22_tree_2 (.A(state[4]), .B(state[5]), .X(kim22_level1[2]), .XN());
   xk_xorxnor2_kim22_1 kim22_tree_3 (.A(state[6]), .B(feedback), .X(kim22_level1[3]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_4 (.A(kim22_level1[0]), .B(kim22_level1[1]), .X(kim22_level2[0]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_5 (.A(kim22_level1[2]), .B(kim22_level1[3]), .X(kim22_level2[1]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_6 (.A(kim22_level2[0]), .B(kim22_level2[1]), .X(kim22_parity), .XN());
+  sg13g2_buf_1 kim22_restore_0 (.A(kim22_level1[0]), .X(kim22_level1_restored[0]));
+  sg13g2_buf_1 kim22_restore_1 (.A(kim22_level1[1]), .X(kim22_level1_restored[1]));
+  sg13g2_buf_1 kim22_restore_2 (.A(kim22_level1[2]), .X(kim22_level1_restored[2]));
+  sg13g2_buf_1 kim22_restore_3 (.A(kim22_level1[3]), .X(kim22_level1_restored[3]));
+  xk_xorxnor2_kim22_1 kim22_tree_4 (.A(kim22_level1_restored[0]), .B(kim22_level1_restored[1]), .X(kim22_level2[0]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_5 (.A(kim22_level1_restored[2]), .B(kim22_level1_restored[3]), .X(kim22_level2[1]), .XN());
+  sg13g2_buf_1 kim22_restore_4 (.A(kim22_level2[0]), .X(kim22_level2_restored[0]));
+  sg13g2_buf_1 kim22_restore_5 (.A(kim22_level2[1]), .X(kim22_level2_restored[1]));
+  xk_xorxnor2_kim22_1 kim22_tree_6 (.A(kim22_level2_restored[0]), .B(kim22_level2_restored[1]), .X(kim22_parity), .XN());
 
   // parity tree of xk_xor2_1
   xk_xor2_1 xor2_tree_0 (.A(state[0]), .B(state[1]), .X(xor2_level1[0]));

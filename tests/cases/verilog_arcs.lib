@@ -13,13 +13,18 @@ library (verilog_arcs) {
     pin (A) {
       direction : "input";
       capacitance : 0.0021;
+      rise_capacitance_range (0.0011, 0.0047);
+      fall_capacitance_range (0.0012, 0.0031);
     }
     pin (B) {
       direction : "input";
       capacitance : 0.0032;
+      rise_capacitance_range (0.0022, 0.0036);
+      fall_capacitance_range (0.0021, 0.0038);
     }
     pin (X) {
       direction : "output";
+      max_capacitance : 0.0234;
       timing () {
         related_pin : "A";
         when : "!B";
@@ -56,6 +61,7 @@ library (verilog_arcs) {
     }
     pin (XN) {
       direction : "output";
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         when : "B";

@@ -47,7 +47,7 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | --- | --- | --- | --- | --- |
 | xk_fill_1 | none | 1 | 3.6288 | every signoff check passes |
 | xk_inv_4 | Y = !A, X4 | 9 | 32.6592 | every signoff check passes |
-| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 14 | 50.8032 | every signoff check passes |
+| xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 14 | 50.8032 | every signoff check passes but nine XN points of arcs, a `tool:` row in `signoff/pending` |
 | xk_xor2_1 | X = A ^ B, X1 | 16 | 58.0608 | every signoff check passes |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
@@ -155,12 +155,53 @@ point named.
 
 Thresholds and units are the kit's: delays at 50%, slews from 20% to 80%, ns, pF and pJ.
 An XOR's arc from A to X is split by the state of B with `when`, and a default arc
-without `when` carries the slower state. Internal energy follows the kit's convention,
-the mean of the charge drawn from VDD and returned to VSS on each edge, less half the
+without `when` carries the slower state. While one output is measured, every other output
+carries the grid's smallest load (1 fF). Internal energy follows the kit's convention, the
+mean of the charge drawn from VDD and returned to VSS on each edge, less half of each
 load's CV2. The module's docstring states the details.
+
+ngspice sets its own time step from the truncation error, with the tolerance cut from 7
+to 0.05 and the largest step a twentieth of the window. On the arcs tried, this moved
+delays and slews by under 1.5% against a fixed step of a twentieth of the fastest edge,
+and took 2.3 to 2.6 times less time for the XOR cells.
 
 The Verilog models take their specify delays from the typical tables at 0.0966 ns input
 slew and 0.0234 pF load, and a split arc's default is written with `ifnone`.
+
+### Dual-output and pass-driven cells
+
+Three rules in the characteriser follow from the catalog's `max_capacitance`,
+`driven_from` and `pass_driven` entries (xorkit/catalog.py). xk_xorxnor2_kim22_1 is the
+only cell built so far that they apply to.
+
+| Rule | xk_xorxnor2_kim22_1 |
+| --- | --- |
+| A pass-driven output has a max_capacitance, a load of the grid. | X: 0.0234 pF |
+| An output driven from another output's node is characterised with that output at its max_capacitance, which bounds its delay from above. | XN with 23.4 fF on X |
+| The top of each input's capacitance range is its charge with every pass-driven output at its max_capacitance. The capacitance itself is the pin's own. | A: 19.6 fF, range top 47.1 fF (typical) |
+
+OpenSTA takes the top of a capacitance range as the pin's load in a max-delay analysis, so
+the cell that drives A or B is timed as if it also charged 23.4 fF on X. X at its limit
+therefore cannot drive A or B of another such cell: put a buffer between them, as the
+demonstrator block does. OpenSTA 3.1.0 reads a table on a third axis of the load on X but
+takes that load as zero (`benches/review/related_out`), which is why XN is bounded instead.
+
+An input edge that switches both X and XN books its energy so that the two outputs'
+internal energies at their own loads add up to the edge's. The edge at the smallest loads
+is shared equally, and each output adds what its own load costs beyond that, taken from its
+own arc. A test checks the sum against the supplies' energy at one point.
+
+| Bench | What it compares |
+| --- | --- |
+| `python -m xorkit.dual_output` | OpenSTA's delay from A and B to XN against ngspice on the extracted cell, at 1 fF on X with 300 fF on XN and at 23.4 fF on X with 1 fF on XN, for each side state and edge |
+| `python -m xorkit.path_bench` | one whole path of the block's xk_xorxnor2_kim22_1 tree in ngspice (the launching flip-flop, every level and buffer on its extracted netlist, the routed wiring from the SPEF) against OpenSTA's arrival at the typical corner |
+
+tests/test_dual_output.py and tests/test_path_bench.py run them. The misses and their
+figures are rows of `signoff/pending`: XN's bound is 5.9% to 16.0% slow with 1 fF on X and
+300 fF on XN, and OpenSTA's whole path is 45.8% (rising) and 30.0% (falling) over ngspice.
+Signoff's arcs check simulates an XN point with X no heavier than XN, so it cannot judge a
+table made with 23.4 fF on X. Its nine failing XN points are listed as a `tool:` row, and
+the dual-output bench stands in for them.
 
 ## Checks of the project's own
 
@@ -205,7 +246,8 @@ run of commit f45d9f6) in `doc/frames.rst`. `doc/study.rst` discusses the result
 
 `make block` runs OpenROAD-flow-scripts on `block/prbs_parity` (a PRBS7 generator feeding
 8-input parity trees of xk_xorxnor2_kim22_1 and xk_xor2_1) from Verilog to the final GDS,
-with the results in `build/block/`. It then checks that no Metal2 outside an xorkit cell
+with the results in `build/block/`. A kit sg13g2_buf_1 restores each X of the first two
+levels of the xk_xorxnor2_kim22_1 tree, because X is pass-driven. It then checks that no Metal2 outside an xorkit cell
 comes near a cell's own Metal2, because the cells' straps cross the VDD rail and the
 power grid drops via stacks on that rail. The flow keeps cells away from those stacks with
 placement blockages over every VDD stripe. Signoff's routed check runs DRC and LVS on the
@@ -219,24 +261,14 @@ result.
 
 The flow's own `make lvs` fails as installed, so it is not run.
 
-## Limits of the parts not built yet
+## Review probes
 
-The characteriser must follow two rules that reviews of the plan found, each with its row
-in `signoff/pending` until it is built:
-
-- The XN output of a dual-output cell is driven from its X node, so XN's timing must
-  carry the load on X and be checked at unequal loads (design review X4).
-- A pass-driven output loads the driver of its input pin. Such outputs get a
-  max_capacitance, input capacitance is measured under that load, and one whole parity
-  tree path is simulated against OpenSTA (design review X5).
-
-A third probe, `benches/review/related_out/probe.tcl` (run with `sta -no_init -exit`),
-shows that OpenSTA reads an XN table on a third axis of the load on X but takes that load
-as zero, so such an axis cannot carry the first rule; tests/test_review_probes.py runs it.
-
-The probes for the first two are SPICE decks in `benches/review/`. To run one, copy the
-kit's `libs.tech/ngspice/.spiceinit` into that folder and run `ngspice -b DECK` there with
-`PDK=ihp-sg13g2`.
+The decks in `benches/review/` show the faults that two reviews of the plan found
+(doc/design_review.rst, X4 and X5). To run one, copy the kit's
+`libs.tech/ngspice/.spiceinit` into that folder and run `ngspice -b DECK` there with
+`PDK=ihp-sg13g2`. `benches/review/pass_driver.sp` needs xk_xor2tg_1, which is not built
+yet. `benches/review/related_out/probe.tcl` runs with `sta -no_init -exit`, and
+tests/test_review_probes.py runs it.
 
 ## Working on a cell
 
