@@ -164,11 +164,15 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        1 fF on XN, A rising with B low: A to XN took 47 ps with 1 fF on X and 786 ps
        with 300 fF on X.
      - serious
-     - To be fixed in the characteriser of the dual-output cells: the X load is carried
-       into the XN timing and checked at unequal loads.
-     - Not built yet (pending ``todo:review:xn_load``). benches/review/related_out shows
-       that OpenSTA 3.1.0 takes a related_out_total_output_net_capacitance axis at zero
-       load on X (tests/test_review_probes.py).
+     - XN is characterised with X at X's max_capacitance of 23.4 fF, which bounds its delay
+       from above for every legal load on X, because OpenSTA 3.1.0 takes a table on the
+       load on X at zero load on X (benches/review/related_out, tests/test_review_probes.py).
+     - tests/test_dual_output.py runs xorkit.dual_output: with 23.4 fF on X and 1 fF on XN,
+       OpenSTA's delay from A and B to XN is within 0.1% of ngspice on the extracted cell at
+       every side state and edge; with 1 fF on X and 300 fF on XN it is 5.9% to 16.0% slow,
+       a listed miss (``xnload:xk_xorxnor2_kim22_1:x1f_xn300f``), and never fast. Signoff's
+       arcs check cannot judge these XN tables (``tool:`` row
+       ``xorkit:arcs:xk_xorxnor2_kim22_1/*-XN*``). Figures from the runs of commit 017aaca.
    * - X5
      - A pass-driven output loads the input pin's driver, which OpenSTA does not see, so a
        cascade of pass stages is slower than the sum of Liberty delays (second review,
@@ -178,9 +182,15 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
        stiff ramp (250 ps). The buffer's output slew grew from 72 ps (1 fF on X) to
        313 ps.
      - serious
-     - To be fixed with the pass-transistor cells: max_capacitance on pass-driven outputs,
-       input capacitance measured under that load, and a whole-tree bench against OpenSTA.
-     - Not built yet (pending ``todo:review:pass_driver_load``).
+     - X of xk_xorxnor2_kim22_1 has max_capacitance 23.4 fF, and the top of each input's
+       capacitance range is its charge with that load on X, which OpenSTA takes as the
+       driver's load in a max-delay analysis. The block restores each tree level's X with a
+       kit buffer, since no X could drive the next level within its own limit.
+     - tests/test_path_bench.py runs xorkit.path_bench on the block's tree path (flip-flop,
+       three levels and two buffers on extracted netlists, SPEF wiring): OpenSTA is 45.8%
+       (rising) and 30.0% (falling) over ngspice, a listed miss (``path:kim22_tree:typ``).
+       The pass-driven rule for xk_xor2tg_1, on which benches/review/pass_driver.sp was run,
+       comes with that cell. Figures from the runs of commit 017aaca.
    * - X6
      - A Metal2 strap over a cell's VDD rail lies under a VDD TopMetal1 stripe of the
        platform's power grid, whose via stack puts a 1.84 by 0.29 um Metal2 pad on the
@@ -391,3 +401,68 @@ to S15.
      - minor
      - StackPlan refuses a centre whose gate or contact edges fall off the grid.
      - tests/test_cells.py.
+
+Review of the Liberty rules for dual-output and pass-driven cells
+-----------------------------------------------------------------
+
+XN of xk_xorxnor2_kim22_1 is characterised with X at its max_capacitance of 23.4 fF, the
+top of each input's capacitance range is its charge with that load on X, an edge that
+switches both outputs books its energy so that the outputs add up, the characteriser's
+step follows the truncation error, and the block restores each tree level's X with a kit
+buffer. One fresh reviewer got the specification and this change alone. The reviewer swept
+all eight input states at seven slews and seven XN loads with 0, 1 and 23.4 fF on X at the
+typical and slow corners, timed the routed block's hold path through the feedback gate,
+ran OpenSTA's power report and closed the energy over whole cycles, and gave L1 to L4.
+The reviewer found no XN delay above its table by more than 2 ps for a legal load on X, no
+pin charge above its range top, and no step-control error over 2.35 ps in delay or 3.5%
+in slew against a fixed 0.5 ps step, on four decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - OpenSTA takes the same XN tables in a min-delay analysis, where a bound from above
+       is optimistic. With 1 fF on both outputs OpenSTA's delay to XN is 13.9% to 91.3%
+       (31 to 291 ps) over ngspice at the typical corner. In the routed block the hold
+       path through the feedback gate took 201.3 ps in OpenSTA against 147.8 ps in ngspice
+       with X unloaded (typical), and its hold slack of 0.354 ns at the fast corner still
+       passes.
+     - serious
+     - Not built: an early Liberty with XN characterised at X's smallest load, read with
+       ``read_liberty -min``.
+     - tests/test_dual_output.py, the rows with 1 fF on both outputs; pending
+       ``xnload:xk_xorxnor2_kim22_1:x1f_xn1f``.
+   * - L2
+     - OpenSTA's report_power books the net that drives A at the top of A's range (47.1 fF,
+       its charge with 23.4 fF on X), while X's own net and the internal power already
+       hold that charge: 0.678 uW against 0.354 uW at A's rise capacitance for
+       sg13g2_buf_1 driving A at 20 M edges a second.
+     - ordinary
+     - Not built: a Liberty for power analysis whose range tops are the pins' own
+       capacitance.
+     - tests/test_dual_output.py; pending ``power:range_top:xk_xorxnor2_kim22_1``.
+   * - L3
+     - With A switching and B low, 12.43 fC a cycle passes from A through X into B. It is
+       in A's rise capacitance (24.59 against 14.63 fF falling) and, as charge sunk into a
+       held-low input, in the internal energy as well, so internal energy plus the loads'
+       CV2 plus 24.59 fF times VDD squared for A's net exceeds the supplies and A's driver
+       by 7.2 fJ a cycle.
+     - ordinary
+     - None: a power tool books A's net at half of C V2 on each edge with its rise and its
+       fall capacitance, so that the net takes 28.24 fJ of the driver's 35.52 fJ, and the
+       rest is the half of the passed charge that the internal energy holds.
+     - tests/test_dual_output.py closes that sum within 0.1% (149.70 against 149.76 fJ at
+       174 ps, 1 fF on X and 64.8 fF on XN), and the B edges with A high within 1.1%.
+   * - L4
+     - XN's transition tables are not a bound: a lighter X gives a slower XN edge in 42 of
+       392 points at the typical corner, up to 81.0 against 114.3 ps.
+     - minor
+     - Not built: each XN slew as the largest over the loads on X. Delays through XN stay
+       pessimistic at those points.
+     - tests/test_dual_output.py (8 of its 48 rows); pending ``xnslew:xk_xorxnor2_kim22_1``.

@@ -30,9 +30,11 @@ NOTES = {
         "of X, so X cannot drive A or B of another such cell within that limit. Put a buffer "
         "between them.",
         "XN is driven from the X node, so XN switches later when X carries a large load. The XN "
-        "tables hold X at its max_capacitance of 23.4 fF and bound XN's delay from above. With "
-        "1 fF on X and 300 fF on XN they are 6% to 16% slower than the extracted cell in xorkit.dual_output at the "
-        "typical corner.",
+        "tables hold X at its max_capacitance of 23.4 fF and bound XN's delay from above. In "
+        "xorkit.dual_output at the typical corner they are 3% to 34% slower than the extracted "
+        "cell with 1 fF on X and 300 fF on XN, and 14% to 91% slower with 1 fF on both outputs. "
+        "A min-delay analysis takes the same tables, so a hold check through XN with a light X "
+        "is optimistic by that much.",
     ],
 }
 

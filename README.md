@@ -161,9 +161,11 @@ mean of the charge drawn from VDD and returned to VSS on each edge, less half of
 load's CV2. The module's docstring states the details.
 
 ngspice sets its own time step from the truncation error, with the tolerance cut from 7
-to 0.05 and the largest step a twentieth of the window. On the arcs tried, this moved
-delays and slews by under 1.5% against a fixed step of a twentieth of the fastest edge,
-and took 2.3 to 2.6 times less time for the XOR cells.
+to 0.05 and the largest step a twentieth of the window. Against the fixed step of a
+twentieth of the fastest edge that commit 17c68af took, the typical tables of xk_xor2_1
+and xk_inv_4 moved by under 2% or 2 ps, and the ngspice time of xk_xorxnor2_kim22_1 and
+xk_xor2_1 fell from 100 and 87 s to 44 and 34 s (runs on eight cores). doc/runtime.rst
+has the two-core figures.
 
 The Verilog models take their specify delays from the typical tables at 0.0966 ns input
 slew and 0.0234 pF load, and a split arc's default is written with `ifnone`.
@@ -197,8 +199,14 @@ own arc. A test checks the sum against the supplies' energy at one point.
 | `python -m xorkit.path_bench` | one whole path of the block's xk_xorxnor2_kim22_1 tree in ngspice (the launching flip-flop, every level and buffer on its extracted netlist, the routed wiring from the SPEF) against OpenSTA's arrival at the typical corner |
 
 tests/test_dual_output.py and tests/test_path_bench.py run them. The misses and their
-figures are rows of `signoff/pending`: XN's bound is 5.9% to 16.0% slow with 1 fF on X and
-300 fF on XN, and OpenSTA's whole path is 45.8% (rising) and 30.0% (falling) over ngspice.
+figures are rows of `signoff/pending`. At the typical corner, with 96.6 ps and 2.507 ns
+input slews, XN's tables are 3.3% to 34.1% slow with 1 fF on X and 300 fF on XN, and 13.9%
+to 91.3% slow with 1 fF on both. OpenSTA takes the same tables in a min-delay analysis, so
+a hold check through XN is optimistic by that much, and no early Liberty for
+`read_liberty -min` is built yet. OpenSTA's whole path is 45.8% (rising) and 30.0%
+(falling) over ngspice. OpenSTA's power report books the net that drives A at the top of
+A's range, which counts the charge for 23.4 fF on X twice (0.678 against 0.354 uW in the
+test), and no Liberty for power analysis is built yet.
 Signoff's arcs check simulates an XN point with X no heavier than XN, so it cannot judge a
 table made with 23.4 fF on X. Its nine failing XN points are listed as a `tool:` row, and
 the dual-output bench stands in for them.
@@ -208,7 +216,7 @@ the dual-output bench stands in for them.
 | Command | What it does |
 | --- | --- |
 | `make ringcheck` | `python -m xorkit.ring_check` on every built cell: each NMOS gate lies in a hole of a closed ptap ring and each PMOS gate in a hole of a closed ntap ring, all NMOS gates of a cell share one hole and all PMOS gates another, and each ring is contacted and tied through Metal1 to its rail |
-| `make pytest` | the tests of the rule table, the PCells, the LEF writer, the ring check, the switch-level model, the load counts, the characteriser and the study tables |
+| `make pytest` | the tests of the rule table, the PCells, the LEF writer, the ring check, the switch-level model, the load counts, the characteriser, the dual-output and whole-path benches and the study tables |
 | `python -m xorkit.switch CELL.spice` | switch-level states of a netlist for every input vector |
 | `python -m xorkit.critical_path CELL.spice ...` | gate loads on the critical path, and with `--extracted` the extracted wiring on each node |
 | `python -m xorkit.area CELL ...` | the area table of doc/study.rst from signoff's report |
