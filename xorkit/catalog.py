@@ -28,6 +28,17 @@ CELLS = {
                                     max_capacitance={"X": 0.0234}, driven_from={"XN": "X"},
                                     pass_driven=("X",)),
     "xk_xor2_1": CellInfo("xk_xor2_1", ["A", "B"], ["X"], {"X": "A ^ B"}),
+    "xk_xorxnor2_kk14_1": CellInfo("xk_xorxnor2_kk14_1", ["A", "B"], ["X", "XN"],
+                                   {"X": "A ^ B", "XN": "~(A ^ B)"},
+                                   max_capacitance={"X": 0.0234}, driven_from={"XN": "X"},
+                                   pass_driven=("X",)),
+    "xk_xorxnor2_kn17_1": CellInfo("xk_xorxnor2_kn17_1", ["A", "B"], ["X", "XN"],
+                                   {"X": "A ^ B", "XN": "~(A ^ B)"},
+                                   max_capacitance={"XN": 0.0234}, driven_from={"X": "XN"},
+                                   pass_driven=("XN",)),
+    "xk_xorxnor2_kim19_1": CellInfo("xk_xorxnor2_kim19_1", ["A", "B"], ["X", "XN"],
+                                    {"X": "A ^ B", "XN": "~(A ^ B)"},
+                                    max_capacitance={"X": 0.0234}, driven_from={"XN": "X"}),
 }
 
 

@@ -996,6 +996,7 @@ def main(argv=None):
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out")
+    parser.add_argument("--lef", help="LEF that gives the cells' areas (default build/lef/xorkit.lef)")
     args = parser.parse_args(argv)
     out = Path(args.out or ROOT / "build" / "lib" / f"xorkit_{args.corner}.lib")
     unknown = [name for name in args.cells if name not in catalog.CELLS]
@@ -1017,7 +1018,7 @@ def main(argv=None):
         say(f"failed: {' '.join(failed)}; {out} not written")
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write(build_library(setup, list(runs.values())), out)
+    liberty.write(build_library(setup, list(runs.values()), args.lef), out)
     say(f"wrote {out} in {time.monotonic() - start:.1f} s")
     return 0
 
