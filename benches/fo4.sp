@@ -3,7 +3,7 @@
 
 * side inputs of the load copies, 1 for high; the run takes the heavier state
 * first and then repeats with the other
-.param kim22_side=0 xor2_side=1 kit_xor2_side=1
+.param kim22_side=0 xor2_side=1 kit_xor2_side=1 kk14_side=0 kn17_side=1 kim19_side=1
 
 * supplies, one for each cell and one for each cell's drivers
 vkim22_vdd kim22_vdd 0 {vdd}
@@ -12,11 +12,20 @@ vxor2_vdd xor2_vdd 0 {vdd}
 vxor2_drv xor2_drv 0 {vdd}
 vkit_xor2_vdd kit_xor2_vdd 0 {vdd}
 vkit_xor2_drv kit_xor2_drv 0 {vdd}
+vkk14_vdd kk14_vdd 0 {vdd}
+vkk14_drv kk14_drv 0 {vdd}
+vkn17_vdd kn17_vdd 0 {vdd}
+vkn17_drv kn17_drv 0 {vdd}
+vkim19_vdd kim19_vdd 0 {vdd}
+vkim19_drv kim19_drv 0 {vdd}
 vref_drv ref_drv 0 {vdd}
 vload vload 0 {vdd}
 vkim22_side kim22_side 0 {kim22_side * vdd}
 vxor2_side xor2_side 0 {xor2_side * vdd}
 vkit_xor2_side kit_xor2_side 0 {kit_xor2_side * vdd}
+vkk14_side kk14_side 0 {kk14_side * vdd}
+vkn17_side kn17_side 0 {kn17_side * vdd}
+vkim19_side kim19_side 0 {kim19_side * vdd}
 
 * ideal ramps, 0 to 1, scaled to vdd
 * AB goes 00 10 11 01 00 01 11 10 00, one edge each 2 ns from 0.5 ns, so each input
@@ -58,6 +67,54 @@ xxor2_x2 xor2_x xor2_side xor2_x2_x vload 0 xk_xor2_1
 xxor2_x3 xor2_x xor2_side xor2_x3_x vload 0 xk_xor2_1
 xxor2_x4 xor2_x xor2_side xor2_x4_x vload 0 xk_xor2_1
 
+* xk_xorxnor2_kk14_1
+xkk14_da kk14_da ina kk14_drv 0 sg13g2_buf_2
+xkk14_db kk14_db inb kk14_drv 0 sg13g2_buf_2
+vkk14_ia kk14_da kk14_a 0
+vkk14_ib kk14_db kk14_b 0
+xkk14 kk14_a kk14_b kk14_x kk14_xn kk14_vdd 0 xk_xorxnor2_kk14_1
+* A drives only gates, so B's level hardly matters; B low
+xkk14_x1 kk14_x kk14_side kk14_x1_x kk14_x1_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x2 kk14_x kk14_side kk14_x2_x kk14_x2_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x3 kk14_x kk14_side kk14_x3_x kk14_x3_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x4 kk14_x kk14_side kk14_x4_x kk14_x4_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn1 kk14_xn kk14_side kk14_xn1_x kk14_xn1_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn2 kk14_xn kk14_side kk14_xn2_x kk14_xn2_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn3 kk14_xn kk14_side kk14_xn3_x kk14_xn3_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn4 kk14_xn kk14_side kk14_xn4_x kk14_xn4_xn vload 0 xk_xorxnor2_kk14_1
+
+* xk_xorxnor2_kn17_1
+xkn17_da kn17_da ina kn17_drv 0 sg13g2_buf_2
+xkn17_db kn17_db inb kn17_drv 0 sg13g2_buf_2
+vkn17_ia kn17_da kn17_a 0
+vkn17_ib kn17_db kn17_b 0
+xkn17 kn17_a kn17_b kn17_x kn17_xn kn17_vdd 0 xk_xorxnor2_kn17_1
+* B high loads more: N2 then joins each load's A to its own XN
+xkn17_x1 kn17_x kn17_side kn17_x1_x kn17_x1_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x2 kn17_x kn17_side kn17_x2_x kn17_x2_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x3 kn17_x kn17_side kn17_x3_x kn17_x3_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x4 kn17_x kn17_side kn17_x4_x kn17_x4_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn1 kn17_xn kn17_side kn17_xn1_x kn17_xn1_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn2 kn17_xn kn17_side kn17_xn2_x kn17_xn2_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn3 kn17_xn kn17_side kn17_xn3_x kn17_xn3_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn4 kn17_xn kn17_side kn17_xn4_x kn17_xn4_xn vload 0 xk_xorxnor2_kn17_1
+
+* xk_xorxnor2_kim19_1
+xkim19_da kim19_da ina kim19_drv 0 sg13g2_buf_2
+xkim19_db kim19_db inb kim19_drv 0 sg13g2_buf_2
+vkim19_ia kim19_da kim19_a 0
+vkim19_ib kim19_db kim19_b 0
+xkim19 kim19_a kim19_b kim19_x kim19_xn kim19_vdd 0 xk_xorxnor2_kim19_1
+* B high loads more: N2 then joins each load's A to its own F
+xkim19_x1 kim19_x kim19_side kim19_x1_x kim19_x1_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x2 kim19_x kim19_side kim19_x2_x kim19_x2_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x3 kim19_x kim19_side kim19_x3_x kim19_x3_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x4 kim19_x kim19_side kim19_x4_x kim19_x4_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn1 kim19_xn kim19_side kim19_xn1_x kim19_xn1_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn2 kim19_xn kim19_side kim19_xn2_x kim19_xn2_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn3 kim19_xn kim19_side kim19_xn3_x kim19_xn3_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn4 kim19_xn kim19_side kim19_xn4_x kim19_xn4_xn vload 0 xk_xorxnor2_kim19_1
+
 * sg13g2_xor2_1
 xkit_xor2_da kit_xor2_da ina kit_xor2_drv 0 sg13g2_buf_2
 xkit_xor2_db kit_xor2_db inb kit_xor2_drv 0 sg13g2_buf_2
@@ -71,13 +128,13 @@ xkit_xor2_x3 kit_xor2_x3_x kit_xor2_x kit_xor2_side vload 0 sg13g2_xor2_1
 xkit_xor2_x4 kit_xor2_x4_x kit_xor2_x kit_xor2_side vload 0 sg13g2_xor2_1
 
 .control
-set cells = ( kim22 xor2 kit_xor2 )
-set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x )
-set owners = ( kim22 kim22 xor2 kit_xor2 )
+set cells = ( kim22 xor2 kit_xor2 kk14 kn17 kim19 )
+set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn )
+set owners = ( kim22 kim22 xor2 kit_xor2 kk14 kk14 kn17 kn17 kim19 kim19 )
 set x_senses = ( rise fall rise fall rise fall rise fall )
 set xn_senses = ( fall rise fall rise fall rise fall rise )
 * 1 for an XNOR output
-set inverted = ( 0 1 0 0 )
+set inverted = ( 0 1 0 0 0 1 0 1 0 1 )
 set pins = ( a b a b b a b a )
 set pin_senses = ( rise rise fall fall rise rise fall fall )
 
@@ -88,6 +145,9 @@ while pass < 2
     alterparam kim22_side = 1
     alterparam xor2_side = 0
     alterparam kit_xor2_side = 0
+    alterparam kk14_side = 1
+    alterparam kn17_side = 0
+    alterparam kim19_side = 0
     reset
   end
   tran 20p 16.5n
@@ -95,11 +155,12 @@ while pass < 2
   let half = supply / 2
   foreach cell $cells
     let tp_$cell = 0
+    let missed_$cell = 0
   end
 
   * delays, each the mean of the four arcs that move the output that way
   let j = 1
-  while j <= 4
+  while j <= 10
     set out = $outputs[$&j]
     set owner = $owners[$&j]
     if $inverted[$&j] = 1
@@ -112,6 +173,7 @@ while pass < 2
     let plh_buf = 0
     let phl_buf = 0
     let slowest = 0
+    let missed = 0
     let k = 1
     while k <= 8
       set pin = $pins[$&k]
@@ -119,8 +181,15 @@ while pass < 2
       set out_sense = $out_senses[$&k]
       let start = 0.5e-9 + (k - 1) * 2e-9
       let middle = start + 25e-12
+      * an output that does not cross within its 2 ns keeps the negative value set here
+      let from_pin = -1
+      let from_buf = -1
       meas tran from_pin trig v($owner[1]_$pin) val=$&half td=$&start $pin_sense=1 targ v($out) val=$&half td=$&start $out_sense=1
       meas tran from_buf trig at=$&middle targ v($out) val=$&half td=$&start $out_sense=1
+      if from_pin < 0 | from_buf < 0
+        let missed = 1
+        let missed_$owner = 1
+      end
       strcmp differs $out_sense rise
       if $differs = 0
         let plh_pin = plh_pin + from_pin / 4
@@ -142,20 +211,24 @@ while pass < 2
     else
       set name = "$out[1]_light"
     end
-    let figure = plh_pin * 1e12
-    echo "$name[1]_tplh_pin_ps = $&figure"
-    let figure = phl_pin * 1e12
-    echo "$name[1]_tphl_pin_ps = $&figure"
-    let figure = tavg_pin * 1e12
-    echo "$name[1]_tavg_pin_ps = $&figure"
-    let figure = plh_buf * 1e12
-    echo "$name[1]_tplh_buf_ps = $&figure"
-    let figure = phl_buf * 1e12
-    echo "$name[1]_tphl_buf_ps = $&figure"
-    let figure = tavg_buf * 1e12
-    echo "$name[1]_tavg_buf_ps = $&figure"
-    let figure = slowest * 1e12
-    echo "$name[1]_tmax_buf_ps = $&figure"
+    if missed = 1
+      echo "$name[1]: an edge does not cross half the supply within its 2 ns, so no delay is given"
+    else
+      let figure = plh_pin * 1e12
+      echo "$name[1]_tplh_pin_ps = $&figure"
+      let figure = phl_pin * 1e12
+      echo "$name[1]_tphl_pin_ps = $&figure"
+      let figure = tavg_pin * 1e12
+      echo "$name[1]_tavg_pin_ps = $&figure"
+      let figure = plh_buf * 1e12
+      echo "$name[1]_tplh_buf_ps = $&figure"
+      let figure = phl_buf * 1e12
+      echo "$name[1]_tphl_buf_ps = $&figure"
+      let figure = tavg_buf * 1e12
+      echo "$name[1]_tavg_buf_ps = $&figure"
+      let figure = slowest * 1e12
+      echo "$name[1]_tmax_buf_ps = $&figure"
+    end
     let j = j + 1
   end
 
@@ -202,12 +275,14 @@ while pass < 2
     echo "$name[1]_energy_rise_charge_fj = $&figure"
     let figure = e_high * 1e15
     echo "$name[1]_energy_high_charge_fj = $&figure"
-    let figure = tp * 1e12
-    echo "$name[1]_tp_ps = $&figure"
-    let figure = pdp * 1e15
-    echo "$name[1]_pdp_fj = $&figure"
-    let figure = edp * 1e27
-    echo "$name[1]_edp_fj_ps = $&figure"
+    if missed_$cell = 0
+      let figure = tp * 1e12
+      echo "$name[1]_tp_ps = $&figure"
+      let figure = pdp * 1e15
+      echo "$name[1]_pdp_fj = $&figure"
+      let figure = edp * 1e27
+      echo "$name[1]_edp_fj_ps = $&figure"
+    end
   end
   let pass = pass + 1
 end

@@ -28,6 +28,48 @@ xkim22_xn2 kim22_xn 0 kim22_xn2_x kim22_xn2_xn vload 0 xk_xorxnor2_kim22_1
 xkim22_xn3 kim22_xn 0 kim22_xn3_x kim22_xn3_xn vload 0 xk_xorxnor2_kim22_1
 xkim22_xn4 kim22_xn 0 kim22_xn4_x kim22_xn4_xn vload 0 xk_xorxnor2_kim22_1
 
+* xk_xorxnor2_kk14_1
+xkk14_da kk14_a ina vdrv 0 sg13g2_buf_2
+xkk14_db kk14_b inb vdrv 0 sg13g2_buf_2
+xkk14 kk14_a kk14_b kk14_x kk14_xn vdd 0 xk_xorxnor2_kk14_1
+* load A drives only gates, so B's level hardly matters; B low
+xkk14_x1 kk14_x 0 kk14_x1_x kk14_x1_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x2 kk14_x 0 kk14_x2_x kk14_x2_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x3 kk14_x 0 kk14_x3_x kk14_x3_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_x4 kk14_x 0 kk14_x4_x kk14_x4_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn1 kk14_xn 0 kk14_xn1_x kk14_xn1_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn2 kk14_xn 0 kk14_xn2_x kk14_xn2_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn3 kk14_xn 0 kk14_xn3_x kk14_xn3_xn vload 0 xk_xorxnor2_kk14_1
+xkk14_xn4 kk14_xn 0 kk14_xn4_x kk14_xn4_xn vload 0 xk_xorxnor2_kk14_1
+
+* xk_xorxnor2_kn17_1
+xkn17_da kn17_a ina vdrv 0 sg13g2_buf_2
+xkn17_db kn17_b inb vdrv 0 sg13g2_buf_2
+xkn17 kn17_a kn17_b kn17_x kn17_xn vdd 0 xk_xorxnor2_kn17_1
+* load B high loads more: N2 then joins each load's A to its own XN
+xkn17_x1 kn17_x vload kn17_x1_x kn17_x1_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x2 kn17_x vload kn17_x2_x kn17_x2_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x3 kn17_x vload kn17_x3_x kn17_x3_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_x4 kn17_x vload kn17_x4_x kn17_x4_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn1 kn17_xn vload kn17_xn1_x kn17_xn1_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn2 kn17_xn vload kn17_xn2_x kn17_xn2_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn3 kn17_xn vload kn17_xn3_x kn17_xn3_xn vload 0 xk_xorxnor2_kn17_1
+xkn17_xn4 kn17_xn vload kn17_xn4_x kn17_xn4_xn vload 0 xk_xorxnor2_kn17_1
+
+* xk_xorxnor2_kim19_1
+xkim19_da kim19_a ina vdrv 0 sg13g2_buf_2
+xkim19_db kim19_b inb vdrv 0 sg13g2_buf_2
+xkim19 kim19_a kim19_b kim19_x kim19_xn vdd 0 xk_xorxnor2_kim19_1
+* load B high loads more: N2 then joins each load's A to its own F
+xkim19_x1 kim19_x vload kim19_x1_x kim19_x1_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x2 kim19_x vload kim19_x2_x kim19_x2_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x3 kim19_x vload kim19_x3_x kim19_x3_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_x4 kim19_x vload kim19_x4_x kim19_x4_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn1 kim19_xn vload kim19_xn1_x kim19_xn1_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn2 kim19_xn vload kim19_xn2_x kim19_xn2_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn3 kim19_xn vload kim19_xn3_x kim19_xn3_xn vload 0 xk_xorxnor2_kim19_1
+xkim19_xn4 kim19_xn vload kim19_xn4_x kim19_xn4_xn vload 0 xk_xorxnor2_kim19_1
+
 * xk_xor2_1
 xxor2_da xor2_a ina vdrv 0 sg13g2_buf_2
 xxor2_db xor2_b inb vdrv 0 sg13g2_buf_2
@@ -49,9 +91,9 @@ xkit_xor2_x3 kit_xor2_x3_x kit_xor2_x vload vload 0 sg13g2_xor2_1
 xkit_xor2_x4 kit_xor2_x4_x kit_xor2_x vload vload 0 sg13g2_xor2_1
 
 .control
-set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x )
+set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn )
 * 1 for an XNOR output
-set inverted = ( 0 1 0 0 )
+set inverted = ( 0 1 0 0 0 1 0 1 0 1 )
 
 * levels 2 ns after each edge's midpoint
 tran 20p 20.1n
@@ -59,7 +101,7 @@ let supply = v(vdd)[0]
 let equal = vector(4)
 let unequal = vector(4)
 let k = 1
-while k <= 4
+while k <= 10
   set out = $outputs[$&k]
   let n = 0
   while n < 4
@@ -88,7 +130,7 @@ let supply = v(vdd)[0]
 let equal = vector(2)
 let unequal = vector(2)
 let k = 1
-while k <= 4
+while k <= 10
   set out = $outputs[$&k]
   let level = v($out)
   let equal[0] = level[0]

@@ -121,16 +121,17 @@ in the Kumar-Nath cell, which a gate count leaves out.
 Gate load against extracted wiring
 ----------------------------------
 
-The layout of the section III cell adds wiring to every node on its critical path. The
+The layout of each XOR-XNOR cell adds wiring to every node on its critical path. The
 table below puts the gate load of each node, counted from the schematic as above, beside
 the capacitance of the capacitors on that node in the netlist that ``signoff extract``
-writes (build/extracted/xk_xorxnor2_kim22_1.spice, Magic's wiring capacitance to every
-other net). The figures come from the critical_path bench of the signoff run of commit
-f93e141, which runs::
+writes (build/extracted/CELL.spice, Magic's wiring capacitance to every other net). The
+figures come from the critical_path benches of the signoff run of this change (commit
+f93e141 for the section III cell, whose layout has not changed since), which run for each
+cell::
 
     python -m xorkit.critical_path \
-        --extracted build/extracted/xk_xorxnor2_kim22_1.spice \
-        cells/xk_xorxnor2_kim22_1/xk_xorxnor2_kim22_1.spice
+        --extracted build/extracted/xk_xorxnor2_kk14_1.spice \
+        cells/xk_xorxnor2_kk14_1/xk_xorxnor2_kk14_1.spice
 
 ===================  ====  =====  =======  ===================
 Cell                 Node  Gates  Gate fF  Extracted wiring fF
@@ -138,12 +139,25 @@ Cell                 Node  Gates  Gate fF  Extracted wiring fF
 xk_xorxnor2_kim22_1  A     P1 N1  6.20     2.70
 xk_xorxnor2_kim22_1  AN    N3     1.86     3.37
 xk_xorxnor2_kim22_1  X     P4 N4  4.96     4.81
+xk_xorxnor2_kk14_1   A     P1 N1  6.20     3.11
+xk_xorxnor2_kk14_1   AN    P3 N3  8.06     2.93
+xk_xorxnor2_kk14_1   X     P4 N4  4.96     2.91
+xk_xorxnor2_kn17_1   A     P1 N1  8.06     2.52
+xk_xorxnor2_kn17_1   AN    P3     3.10     2.69
+xk_xorxnor2_kn17_1   XN    P4 N4  4.96     3.64
+xk_xorxnor2_kim19_1  A     P1 N1  8.06     2.81
+xk_xorxnor2_kim19_1  F     P3 N3  4.96     3.19
+xk_xorxnor2_kim19_1  X     P4 N4  4.96     3.71
 ===================  ====  =====  =======  ===================
 
-On AN the wiring still outweighs the gate, by 1.8 times, and on X it about equals it. AN
-runs from N1's drain over a Metal2 strap to P1's drain and on a Metal1 track to N3's gate,
-and X joins diffusions and gates in both halves. The first frame's Metal2 channel
-put 7.30 fF on AN and 8.90 fF on X. This comparison is reported and not gated.
+On AN of the section III cell the wiring still outweighs the gate, by 1.8 times, and on X it
+about equals it. AN runs from N1's drain over a Metal2 strap to P1's drain and on a Metal1
+track to N3's gate, and X joins diffusions and gates in both halves. The first frame's
+Metal2 channel put 7.30 fF on AN and 8.90 fF on X. The three predecessor cells, drawn the
+same way and one or two sites narrower, carry 2.5 to 3.7 fF of wiring on every node, so
+on their second node (AN or F) the wiring is 0.36 to 0.87 times the gate load, against 1.8
+times in the section III cell, whose AN has the least gate load. This comparison is
+reported and not gated.
 
 Area
 ----

@@ -287,7 +287,34 @@ def test_stated_levels_set_slew_thresholds(netlist):
     deck, _ = ch.arc_deck(setup, info, netlist, ports, devices, ch.plan_arcs(info)[0].arcs[0])
     found = sorted(set(re.findall(r"when v\(y\)=([\d.]+)", deck)))
     print(found)
-    assert found == ["0.28", "0.82"]
+    # the stated band, and the library's 20% and 80% of VDD for edges that reach the rail
+    assert found == ["0.24", "0.28", "0.82", "0.96"]
+
+
+def slew_of_edge(final):
+    """Slew in ns that figures() takes for a rising output that ends at `final` volts,
+    with 10 ps between the stated band's thresholds and 30 ps between the rails'."""
+    info = catalog.CellInfo("xk_inv_4", ["A"], ["Y"], {"Y": "A"}, levels={"Y": (0.1, "vdd - 0.2")})
+    setup = ch.prepare(CORNER, SLEWS[:1], LOADS[:1])
+    arc = ch.plan_arcs(info)[0].arcs[0]
+    points = [ch.Point(0, 0, edge, SLEWS[0], LOADS[0], 1.0, 0.001) for edge in ("rise", "fall")]
+    values = {}
+    for point in points:
+        for probe in ch.arc_probes(arc):
+            values[f"{point.key}_{probe}"] = 0.0
+        rising = point.edge == "rise"
+        values.update({f"{point.key}_dly": 3e-11, f"{point.key}_stop": 1.0,
+                       f"{point.key}_y0": 0.0 if rising else VDD, f"{point.key}_y1": final if rising else 0.0,
+                       f"{point.key}_tlo": 1.00e-10 if rising else 1.1e-10, f"{point.key}_thi": 1.1e-10 if rising else 1.0e-10,
+                       f"{point.key}_rlo": 0.90e-10 if rising else 1.2e-10, f"{point.key}_rhi": 1.2e-10 if rising else 0.9e-10})
+    result = ch.figures(setup, info, arc, points, values)
+    return result["tables"]["slew"]["rise"][0][0]
+
+
+def test_reduced_swing_edge_takes_the_rails_only_when_it_reaches_them():
+    # the rail counts as reached within 2% of VDD
+    assert slew_of_edge(VDD * 0.981) == pytest.approx(0.030)
+    assert slew_of_edge(VDD * 0.979) == pytest.approx(0.010)
 
 
 def test_slowest_side_state_in_either_order():

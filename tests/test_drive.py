@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import miss
 from xorkit import ROOT, verilog
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -14,7 +15,14 @@ DRIVES = [
     ("xk_xorxnor2_kim22_1", "X", "sg13g2_inv_1"),
     ("xk_xorxnor2_kim22_1", "XN", "sg13g2_inv_1"),
     ("xk_xor2_1", "X", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kk14_1", "X", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kk14_1", "XN", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kn17_1", "X", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kn17_1", "XN", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kim19_1", "X", "sg13g2_inv_1"),
+    ("xk_xorxnor2_kim19_1", "XN", "sg13g2_inv_1"),
 ]
+KINDS = ["rise_transition", "fall_transition"]
 
 
 def kit_cell(name):
@@ -42,8 +50,10 @@ def drive(library, cell, output, kind):
     return worst
 
 
-@pytest.mark.parametrize("cell,output,reference", DRIVES)
-@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("cell,output,reference,kind", [
+    pytest.param(cell, output, reference, kind, id=f"{cell}-{output}-{kind}",
+                 marks=miss(f"drive:{cell}:{output}:{kind.split('_')[0]}"))
+    for cell, output, reference in DRIVES for kind in KINDS])
 def test_drive_meets_the_kit_cell(cell, output, reference, kind):
     ours = drive(verilog.read_library(ROOT / "lib" / f"xorkit_{CORNER}.lib"), cell, output, kind)
     theirs = drive(kit_cell(reference), reference, "Y", kind)

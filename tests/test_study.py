@@ -31,10 +31,12 @@ def test_the_table_ranks_by_the_slowest_case(tmp_path):
     text = full_values().replace("toggle_kitxor2_x_a_b0,typ_1p20V_25C,1.0", "toggle_kitxor2_x_a_b0,typ_1p20V_25C,5.0")
     text = text.replace("toggle_kim22_xn_a_b0,typ_1p20V_25C,1.0", "toggle_kim22_xn_a_b0,typ_1p20V_25C,0.5")
     values = study.read_values(write(tmp_path, text))
-    areas = {"xk_xorxnor2_kim22_1": 61.69, "xk_xor2_1": 87.09, "sg13g2_xor2_1": 14.5152}
+    areas = {"xk_xorxnor2_kim22_1": 61.69, "xk_xor2_1": 87.09, "sg13g2_xor2_1": 14.5152,
+             "xk_xorxnor2_kk14_1": 43.55, "xk_xorxnor2_kn17_1": 47.17, "xk_xorxnor2_kim19_1": 43.55}
     table = study.rows(values, areas)
-    assert [row[0] for row in table] == ["sg13g2_xor2_1", "xk_xor2_1", "xk_xorxnor2_kim22_1"]
-    assert table[0][1] == "2" and table[2][1] == "0.5"
+    assert table[0][0] == "sg13g2_xor2_1" and table[-1][0] == "xk_xorxnor2_kim22_1"
+    assert table[0][1] == "2" and table[-1][1] == "0.5"
+    assert all(row[1] == "1" for row in table[1:-1])
 
 
 def test_missing_and_garbled_values_fail(tmp_path):
@@ -96,3 +98,24 @@ def test_saved_figures_missing_garbled_or_short_fail(tmp_path):
         study.frames_rst(short, short)
     with pytest.raises(study.StudyError, match="no area for xk_fill_1"):
         study.frame_figures(frame_values(tmp_path), {})
+
+
+def test_a_rate_below_the_search_ranks_last_in_either_order(tmp_path):
+    # the kk14 X rate at one case is missing and its bound row says the search found none
+    for first in ("kk14", "kn17"):
+        text = full_values().replace(f"toggle_{first}_x_a_b1,typ_1p20V_25C,2.0,GHz,layout",
+                                     f"toggle_{first}_x_a_b1_bound,typ_1p20V_25C,-1,,layout")
+        values = study.read_values(write(tmp_path, text))
+        areas = {cell: 40.0 for cell, *_ in study.ROWS}
+        table = study.rows(values, areas)
+        print(table)
+        assert table[-1][0] == f"xk_xorxnor2_{first}_1" and table[-1][1] == "below 0.1"
+
+
+@pytest.mark.parametrize("bound, message", [("0", "its bound is 0"), (None, "no row toggle_kk14_x_a_b1_bound")])
+def test_a_missing_rate_without_a_bound_fails(tmp_path, bound, message):
+    line = "toggle_kk14_x_a_b1,typ_1p20V_25C,2.0,GHz,layout"
+    replacement = "" if bound is None else f"toggle_kk14_x_a_b1_bound,typ_1p20V_25C,{bound},,layout"
+    values = study.read_values(write(tmp_path, full_values().replace(line, replacement)))
+    with pytest.raises(study.StudyError, match=message):
+        study.rows(values, {cell: 40.0 for cell, *_ in study.ROWS})

@@ -60,3 +60,78 @@ module xk_xor2_1 (A, B, X, VDD, VSS);
     ifnone (B => X) = (0.1587, 0.1583);
   endspecify
 endmodule
+
+module xk_xorxnor2_kk14_1 (A, B, X, XN, VDD, VSS);
+  input A;
+  input B;
+  output X;
+  output XN;
+  inout VDD;
+  inout VSS;
+  assign X = A ^ B;
+  assign XN = ~(A ^ B);
+  specify
+    if (B == 1'b0) (A +=> X) = (0.1405, 0.1545);
+    if (B == 1'b1) (A -=> X) = (0.2505, 0.1043);
+    ifnone (A => X) = (0.2505, 0.1545);
+    if (A == 1'b0) (B +=> X) = (0.1685, 0.0962);
+    if (A == 1'b1) (B -=> X) = (0.1276, 0.1084);
+    ifnone (B => X) = (0.1685, 0.1084);
+    if (B == 1'b0) (A -=> XN) = (0.2610, 0.2496);
+    if (B == 1'b1) (A +=> XN) = (0.2111, 0.7397);
+    ifnone (A => XN) = (0.2610, 0.7397);
+    if (A == 1'b0) (B -=> XN) = (0.2027, 0.6578);
+    if (A == 1'b1) (B +=> XN) = (0.2153, 0.2365);
+    ifnone (B => XN) = (0.2153, 0.6578);
+  endspecify
+endmodule
+
+module xk_xorxnor2_kn17_1 (A, B, X, XN, VDD, VSS);
+  input A;
+  input B;
+  output X;
+  output XN;
+  inout VDD;
+  inout VSS;
+  assign X = A ^ B;
+  assign XN = ~(A ^ B);
+  specify
+    if (B == 1'b0) (A +=> X) = (0.1949, 0.2439);
+    if (B == 1'b1) (A -=> X) = (0.2145, 0.2016);
+    ifnone (A => X) = (0.2145, 0.2439);
+    if (A == 1'b0) (B +=> X) = (0.2131, 0.2309);
+    if (A == 1'b1) (B -=> X) = (0.1749, 0.1824);
+    ifnone (B => X) = (0.2131, 0.2309);
+    if (B == 1'b0) (A -=> XN) = (0.1342, 0.0893);
+    if (B == 1'b1) (A +=> XN) = (0.0919, 0.1090);
+    ifnone (A => XN) = (0.1342, 0.1090);
+    if (A == 1'b0) (B -=> XN) = (0.1213, 0.1076);
+    if (A == 1'b1) (B +=> XN) = (0.0723, 0.0689);
+    ifnone (B => XN) = (0.1213, 0.1076);
+  endspecify
+endmodule
+
+module xk_xorxnor2_kim19_1 (A, B, X, XN, VDD, VSS);
+  input A;
+  input B;
+  output X;
+  output XN;
+  inout VDD;
+  inout VSS;
+  assign X = A ^ B;
+  assign XN = ~(A ^ B);
+  specify
+    if (B == 1'b0) (A +=> X) = (0.1585, 0.1453);
+    if (B == 1'b1) (A -=> X) = (0.1464, 0.5531);
+    ifnone (A => X) = (0.1585, 0.5531);
+    if (A == 1'b0) (B +=> X) = (0.1510, 0.1411);
+    if (A == 1'b1) (B -=> X) = (0.1437, 0.5029);
+    ifnone (B => X) = (0.1510, 0.5029);
+    if (B == 1'b0) (A -=> XN) = (0.2502, 0.2662);
+    if (B == 1'b1) (A +=> XN) = (0.8131, 0.2541);
+    ifnone (A => XN) = (0.8131, 0.2662);
+    if (A == 1'b0) (B -=> XN) = (0.2459, 0.2587);
+    if (A == 1'b1) (B +=> XN) = (0.7630, 0.2514);
+    ifnone (B => XN) = (0.7630, 0.2587);
+  endspecify
+endmodule

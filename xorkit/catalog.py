@@ -31,7 +31,7 @@ CELLS = {
     "xk_xorxnor2_kk14_1": CellInfo("xk_xorxnor2_kk14_1", ["A", "B"], ["X", "XN"],
                                    {"X": "A ^ B", "XN": "~(A ^ B)"},
                                    max_capacitance={"X": 0.0234}, driven_from={"XN": "X"},
-                                   pass_driven=("X",)),
+                                   pass_driven=("X",), levels={"X": ("vdd * 0.1", "vdd - 0.55")}),
     "xk_xorxnor2_kn17_1": CellInfo("xk_xorxnor2_kn17_1", ["A", "B"], ["X", "XN"],
                                    {"X": "A ^ B", "XN": "~(A ^ B)"},
                                    max_capacitance={"XN": 0.0234}, driven_from={"X": "XN"},

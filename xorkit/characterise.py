@@ -1,8 +1,9 @@
 """Cell characteriser
 
 Figures follow the kit's Liberty. Delays run from the input's to the output's 50% point,
-and slews from 20% to 80% of the output's swing, which is 0 to VDD unless the cell states
-its output levels. Times are in ns, capacitances in pF, energies in pJ and leakage in pW.
+and slews from 20% to 80% of the output's swing. The swing is 0 to VDD, except on an edge
+of an output with stated levels that stops short of the rail, where it runs between the
+stated levels. Times are in ns, capacitances in pF, energies in pJ and leakage in pW.
 
 Internal energy of an edge is VDD times the mean of the charge drawn from VDD and the
 charge sunk into VSS over the edge, less half the energy VDD * C_L * dV that each load
@@ -84,9 +85,10 @@ SETTLED_SHARE = 0.02
 
 # The first step is a twentieth of the input ramp or of the fastest output edge at the
 # load, whichever is shorter. After it the truncation error sets the step, with its
-# tolerance cut from 7 to 0.15 and the largest step a twentieth of the window. A fixed step
-# that small gave the same tables within 1.2% in 2.7 times the time, and the default
-# tolerance with steps of a twentieth of the ramp gave slews up to 40% wrong.
+# tolerance cut from 7 to 0.05 and the largest step a twentieth of the window. On the
+# inverter's deck a fixed step that small gave the same tables within 1.4% in 2.6 times the
+# time, and the default tolerance with steps of a twentieth of the ramp gave slews up to 40%
+# wrong.
 FASTEST_EDGE_NS = 0.04
 FASTEST_EDGE_NS_PER_PF = 0.8
 TRUNCATION_TOLERANCE = 0.05
@@ -454,7 +456,8 @@ def arc_deck(setup, info, netlist, ports, devices, arc):
             ramp = slew / 0.6
             fastest = FASTEST_EDGE_NS + FASTEST_EDGE_NS_PER_PF * load
             for edge in ("rise", "fall"):
-                point = Point(i, j, edge, slew, load, EDGE_START_NS + ramp + SETTLE_NS + SETTLE_NS_PER_PF * load,
+                settle = SETTLE_NS + SETTLE_NS_PER_PF * (load + sum(others.values()))
+                point = Point(i, j, edge, slew, load, EDGE_START_NS + ramp + settle,
                               min(ramp, fastest) / STEPS_PER_EDGE)
                 points.append(point)
                 rising_out = (edge == "rise") == (arc.sense == "positive_unate")
@@ -462,6 +465,9 @@ def arc_deck(setup, info, netlist, ports, devices, arc):
                 levels = {
                     "lower": low + (high - low) * setup.pct[f"slew_lower_threshold_pct_{out_edge}"] / 100,
                     "upper": low + (high - low) * setup.pct[f"slew_upper_threshold_pct_{out_edge}"] / 100,
+                    "rails": (vdd * setup.pct[f"slew_lower_threshold_pct_{out_edge}"] / 100,
+                              vdd * setup.pct[f"slew_upper_threshold_pct_{out_edge}"] / 100)
+                    if arc.output in info.levels else None,
                     "in": vdd * setup.pct[f"input_threshold_pct_{edge}"] / 100,
                     "out": vdd * setup.pct[f"output_threshold_pct_{out_edge}"] / 100,
                     "target": high if rising_out else low,
@@ -499,7 +505,7 @@ def arc_probes(arc, others=()):
 def attempt_lines(point, arc, edge, out_edge, levels, attempt, others=()):
     """One transient of a point, and a longer one nested in it for an output that has not settled."""
     pin, out = arc.pin.lower(), arc.output.lower()
-    stop = point.stop + (2 ** attempt - 1) * SETTLE_NS_PER_PF * point.load
+    stop = point.stop * 2 ** attempt
     k, t_end = point.key, seconds(stop * 1e-9)
     largest = max(point.step, stop / WINDOW_STEPS)
     lines = [
@@ -508,6 +514,13 @@ def attempt_lines(point, arc, edge, out_edge, levels, attempt, others=()):
         f"meas tran {k}_dly trig v({pin}) val={levels['in']:g} {edge}=1 targ v({out}) val={levels['out']:g} {out_edge}=LAST",
         f"meas tran {k}_tlo when v({out})={levels['lower']:.6g} {out_edge}=LAST",
         f"meas tran {k}_thi when v({out})={levels['upper']:.6g} {out_edge}=LAST",
+    ]
+    if levels["rails"]:
+        # a reduced-swing output's edges that reach the rail are also measured between
+        # the library's thresholds; these fail quietly on a degraded edge
+        lines += [f"meas tran {k}_rlo when v({out})={levels['rails'][0]:.6g} {out_edge}=LAST",
+                  f"meas tran {k}_rhi when v({out})={levels['rails'][1]:.6g} {out_edge}=LAST"]
+    lines += [
         f"meas tran {k}_y0 find v({out}) at=0",
         f"meas tran {k}_y1 find v({out}) at={t_end}",
     ]
@@ -519,7 +532,8 @@ def attempt_lines(point, arc, edge, out_edge, levels, attempt, others=()):
         lines += [f"meas tran {k}_o{name.lower()}0 find v({name.lower()}) at=0",
                   f"meas tran {k}_o{name.lower()}1 find v({name.lower()}) at={t_end}"]
     if attempt < SETTLE_EXTENSIONS:
-        lines.append(f"if abs({k}_y1 - {levels['target']:.6g}) > {levels['tolerance']:.6g}")
+        short = f"{k}_y1 - {levels['target']:.6g}" if out_edge == "fall" else f"{levels['target']:.6g} - {k}_y1"
+        lines.append(f"if {short} > {levels['tolerance']:.6g}")
         lines += ["  " + line for line in ["destroy all", *attempt_lines(point, arc, edge, out_edge, levels, attempt + 1, others)]]
         lines.append("end")
     return lines
@@ -642,10 +656,17 @@ def figures(setup, info, arc, points, values):
         out_edge = "rise" if rising_out else "fall"
         where = f"{info.name} {arc.label} at {point.where}"
         target = high if rising_out else low
-        if abs(v["y1"] - target) > SETTLED_SHARE * (high - low):
+        # an output settles once it is past its stated level; a reduced-swing output can
+        # creep beyond it
+        short = target - v["y1"] if rising_out else v["y1"] - target
+        if short > SETTLED_SHARE * (high - low):
             stop = values[f"{point.key}_stop"] * 1e9
             raise CharError(f"{where}: output at {v['y1']:.4g} V by {stop:.4g} ns, not settled at {target:.4g} V")
         slew = (v["thi"] - v["tlo"]) if rising_out else (v["tlo"] - v["thi"])
+        rails = [values.get(f"{point.key}_{probe}") for probe in ("rlo", "rhi")]
+        reached = v["y1"] >= vdd * (1 - SETTLED_SHARE) if rising_out else v["y1"] <= vdd * SETTLED_SHARE
+        if arc.output in info.levels and reached and None not in rails:
+            slew = (rails[1] - rails[0]) if rising_out else (rails[0] - rails[1])
         if slew <= 0:
             raise CharError(f"{where}: output crosses its slew thresholds out of order")
         window = values[f"{point.key}_stop"]

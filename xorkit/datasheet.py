@@ -19,6 +19,12 @@ DESCRIPTIONS = {
     "xk_xorxnor2_kim22_1": "The 8-transistor XOR-XNOR of \"Implementation of a High Performance "
                            "XOR-XNOR Circuit\" (section III), with both outputs, sized for X1.",
     "xk_xor2_1": "A 12-transistor complementary static XOR2 with inverters on both inputs, sized for X1.",
+    "xk_xorxnor2_kk14_1": "The 8-transistor XOR-XNOR of Kumar and Kumar, as recovered from section 2.1 of "
+                          "\"Implementation of a High Performance XOR-XNOR Circuit\", with both outputs.",
+    "xk_xorxnor2_kn17_1": "The 8-transistor XOR-XNOR of Kumar and Nath, as recovered from section 2.2 of "
+                          "\"Implementation of a High Performance XOR-XNOR Circuit\", with both outputs.",
+    "xk_xorxnor2_kim19_1": "The 8-transistor XOR-XNOR of Kim 2019, as recovered from section 2.3 of "
+                           "\"Implementation of a High Performance XOR-XNOR Circuit\", with both outputs.",
 }
 
 NOTES = {
@@ -35,6 +41,30 @@ NOTES = {
         "cell with 1 fF on X and 300 fF on XN, and 14% to 91% slower with 1 fF on both outputs. "
         "A min-delay analysis takes the same tables, so a hold check through XN with a light X "
         "is optimistic by that much.",
+    ],
+    "xk_xorxnor2_kk14_1": [
+        "X is a degraded high at AB = 01, where only the NMOS devices N2 and N3 connect it. It "
+        "rises quickly to about VDD less a threshold and then creeps up. Its Liberty states its "
+        "lowest high as VDD - 0.55 V, and its slews run from 20% to 80% of that swing.",
+        "XN falls at AB = 01 through N4, whose gate sees only the degraded high of X, so that "
+        "edge is weaker than X1 (about 17 kohm against 5 kohm for sg13g2_inv_1 at the slow "
+        "corner). The circuit is the one the paper's text gives and is not resized for it.",
+        "X is passed from B through N3 at AB = 01, so it has a max_capacitance of 23.4 fF, the "
+        "top of each input's capacitance range is its charge with that load on X, and the XN "
+        "tables hold X at 23.4 fF.",
+    ],
+    "xk_xorxnor2_kn17_1": [
+        "XN is passed from an input pin in three of the four input states, so it has a "
+        "max_capacitance of 23.4 fF and the top of each input's capacitance range is its charge "
+        "with that load on XN. X is the inverter of XN, and its tables hold XN at 23.4 fF.",
+    ],
+    "xk_xorxnor2_kim19_1": [
+        "X falls at AB = 11 through N3, whose gate F is passed high only by N1 and N2 and "
+        "reaches VDD less a threshold, so that edge is weaker than X1 (about 17 kohm against "
+        "5 kohm for sg13g2_inv_1 at the slow corner). The circuit is the one the paper's text "
+        "gives and is not resized for it.",
+        "XN is driven from X, so the XN tables hold X at its max_capacitance of 23.4 fF and bound "
+        "XN's delay from above.",
     ],
 }
 

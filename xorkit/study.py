@@ -16,6 +16,9 @@ KIT_AREA = {"sg13g2_xor2_1": 14.5152}
 # cell, its row prefixes, the outputs that rank it
 ROWS = [
     ("xk_xorxnor2_kim22_1", "kim22", "kim22", ["x", "xn"]),
+    ("xk_xorxnor2_kk14_1", "kk14", "kk14", ["x", "xn"]),
+    ("xk_xorxnor2_kn17_1", "kn17", "kn17", ["x", "xn"]),
+    ("xk_xorxnor2_kim19_1", "kim19", "kim19", ["x", "xn"]),
     ("xk_xor2_1", "xor2", "xor2", ["x"]),
     ("sg13g2_xor2_1", "kit_xor2", "kitxor2", ["x"]),
 ]
@@ -50,6 +53,27 @@ def value(values, row, corner=TYPICAL):
     return values[(row, corner)]
 
 
+LOW_GHZ = 0.1
+HIGH_GHZ = 20.0
+
+
+def rate(values, row, corner=TYPICAL):
+    """A toggle rate in GHz; 0 where the search found none down to its lowest rate, and its
+    highest rate where none up to it fails."""
+    if (row, corner) in values:
+        return value(values, row, corner)
+    bound = value(values, f"{row}_bound", corner)
+    if bound < 0:
+        return 0.0
+    if bound > 0:
+        return HIGH_GHZ
+    raise StudyError(f"signoff's values have no row {row} at {corner} and its bound is 0")
+
+
+def rate_text(number):
+    return f"below {LOW_GHZ:g}" if number == 0 else f"{number:.3g}"
+
+
 def slowest(rates):
     """The lowest toggle rate of a list, which limits the cell."""
     if not rates:
@@ -60,13 +84,13 @@ def slowest(rates):
 def rows(values, areas):
     table = []
     for cell, prefix, toggle, outputs in ROWS:
-        rates = [value(values, f"toggle_{toggle}_{out}_{case}") for out in outputs for case in CASES]
+        rates = [rate(values, f"toggle_{toggle}_{out}_{case}") for out in outputs for case in CASES]
         delays = [value(values, f"fo4_{prefix}_{out}_tavg") for out in outputs]
         if cell not in areas:
             raise StudyError(f"no area for {cell}")
-        table.append([cell, f"{slowest(rates):.3g}", " / ".join(f"{d:.0f}" for d in delays),
+        table.append([cell, rate_text(slowest(rates)), " / ".join(f"{d:.0f}" for d in delays),
                       f"{value(values, f'fo4_{prefix}_energy'):.1f}", f"{areas[cell]:.2f}"])
-    table.sort(key=lambda row: -float(row[1]))
+    table.sort(key=lambda row: -(0.0 if row[1].startswith("below") else float(row[1])))
     return table
 
 
@@ -107,7 +131,7 @@ def frame_figures(values, areas):
             number = areas[cell] / SITE_AREA if source == "sites" else areas[cell]
         elif source.startswith("toggle:"):
             _, prefix, outputs = source.split(":")
-            number = slowest([value(values, f"toggle_{prefix}_{out}_{case}")
+            number = slowest([rate(values, f"toggle_{prefix}_{out}_{case}")
                               for out in outputs.split(",") for case in CASES])
         else:
             number = value(values, source)

@@ -5,18 +5,39 @@ module prbs_parity (
   input  rst,
   output prbs,
   output parity_kim22_n,
-  output parity_xor2_n
+  output parity_xor2_n,
+  output parity_kk14_n,
+  output parity_kn17_n,
+  output parity_kim19_n
 );
 
   wire       reset_n;
   wire [6:0] state;
   wire       feedback;
+  wire [6:0] state_tree;
+  wire       feedback_tree;
   wire [3:0] kim22_level1;
   wire [3:0] kim22_level1_restored;
   wire [1:0] kim22_level2;
   wire [1:0] kim22_level2_restored;
   wire       kim22_parity;
   wire       kim22_parity_q;
+  wire [3:0] kk14_level1;
+  wire [3:0] kk14_level1_restored;
+  wire [1:0] kk14_level2;
+  wire [1:0] kk14_level2_restored;
+  wire       kk14_parity;
+  wire       kk14_parity_q;
+  wire [3:0] kn17_level1;
+  wire [1:0] kn17_level2;
+  wire       kn17_parity;
+  wire       kn17_parity_q;
+  wire [3:0] kim19_level1;
+  wire [3:0] kim19_level1_restored;
+  wire [1:0] kim19_level2;
+  wire [1:0] kim19_level2_restored;
+  wire       kim19_parity;
+  wire       kim19_parity_q;
   wire [3:0] xor2_level1;
   wire [1:0] xor2_level2;
   wire       xor2_parity;
@@ -40,14 +61,26 @@ module prbs_parity (
 
   assign prbs = state[6];
 
+  // tree inputs
+  // Each state bit and the feedback feed one input of every tree, so a kit buffer drives
+  // the trees and the flip-flops keep their own nets.
+  sg13g2_buf_4 state_fanout_0 (.A(state[0]), .X(state_tree[0]));
+  sg13g2_buf_4 state_fanout_1 (.A(state[1]), .X(state_tree[1]));
+  sg13g2_buf_4 state_fanout_2 (.A(state[2]), .X(state_tree[2]));
+  sg13g2_buf_4 state_fanout_3 (.A(state[3]), .X(state_tree[3]));
+  sg13g2_buf_4 state_fanout_4 (.A(state[4]), .X(state_tree[4]));
+  sg13g2_buf_4 state_fanout_5 (.A(state[5]), .X(state_tree[5]));
+  sg13g2_buf_4 state_fanout_6 (.A(state[6]), .X(state_tree[6]));
+  sg13g2_buf_4 feedback_fanout (.A(feedback), .X(feedback_tree));
+
   // parity tree of xk_xorxnor2_kim22_1
   // X is pass-driven, so an A or B pin carries up to X's max_capacitance beyond its own
   // capacitance, and one X cannot drive the next level within its own limit. A kit buffer
   // restores each X before the next level.
-  xk_xorxnor2_kim22_1 kim22_tree_0 (.A(state[0]), .B(state[1]), .X(kim22_level1[0]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_1 (.A(state[2]), .B(state[3]), .X(kim22_level1[1]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_2 (.A(state[4]), .B(state[5]), .X(kim22_level1[2]), .XN());
-  xk_xorxnor2_kim22_1 kim22_tree_3 (.A(state[6]), .B(feedback), .X(kim22_level1[3]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(kim22_level1[0]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(kim22_level1[1]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(kim22_level1[2]), .XN());
+  xk_xorxnor2_kim22_1 kim22_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(kim22_level1[3]), .XN());
   sg13g2_buf_1 kim22_restore_0 (.A(kim22_level1[0]), .X(kim22_level1_restored[0]));
   sg13g2_buf_1 kim22_restore_1 (.A(kim22_level1[1]), .X(kim22_level1_restored[1]));
   sg13g2_buf_1 kim22_restore_2 (.A(kim22_level1[2]), .X(kim22_level1_restored[2]));
@@ -59,20 +92,68 @@ module prbs_parity (
   xk_xorxnor2_kim22_1 kim22_tree_6 (.A(kim22_level2_restored[0]), .B(kim22_level2_restored[1]), .X(kim22_parity), .XN());
 
   // parity tree of xk_xor2_1
-  xk_xor2_1 xor2_tree_0 (.A(state[0]), .B(state[1]), .X(xor2_level1[0]));
-  xk_xor2_1 xor2_tree_1 (.A(state[2]), .B(state[3]), .X(xor2_level1[1]));
-  xk_xor2_1 xor2_tree_2 (.A(state[4]), .B(state[5]), .X(xor2_level1[2]));
-  xk_xor2_1 xor2_tree_3 (.A(state[6]), .B(feedback), .X(xor2_level1[3]));
+  xk_xor2_1 xor2_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(xor2_level1[0]));
+  xk_xor2_1 xor2_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(xor2_level1[1]));
+  xk_xor2_1 xor2_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(xor2_level1[2]));
+  xk_xor2_1 xor2_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(xor2_level1[3]));
   xk_xor2_1 xor2_tree_4 (.A(xor2_level1[0]), .B(xor2_level1[1]), .X(xor2_level2[0]));
   xk_xor2_1 xor2_tree_5 (.A(xor2_level1[2]), .B(xor2_level1[3]), .X(xor2_level2[1]));
   xk_xor2_1 xor2_tree_6 (.A(xor2_level2[0]), .B(xor2_level2[1]), .X(xor2_parity));
 
+  // parity tree of xk_xorxnor2_kk14_1
+  // X is pass-driven, so a kit buffer restores it between levels.
+  xk_xorxnor2_kk14_1 kk14_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(kk14_level1[0]), .XN());
+  xk_xorxnor2_kk14_1 kk14_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(kk14_level1[1]), .XN());
+  xk_xorxnor2_kk14_1 kk14_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(kk14_level1[2]), .XN());
+  xk_xorxnor2_kk14_1 kk14_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(kk14_level1[3]), .XN());
+  sg13g2_buf_1 kk14_restore_0 (.A(kk14_level1[0]), .X(kk14_level1_restored[0]));
+  sg13g2_buf_1 kk14_restore_1 (.A(kk14_level1[1]), .X(kk14_level1_restored[1]));
+  sg13g2_buf_1 kk14_restore_2 (.A(kk14_level1[2]), .X(kk14_level1_restored[2]));
+  sg13g2_buf_1 kk14_restore_3 (.A(kk14_level1[3]), .X(kk14_level1_restored[3]));
+  xk_xorxnor2_kk14_1 kk14_tree_4 (.A(kk14_level1_restored[0]), .B(kk14_level1_restored[1]), .X(kk14_level2[0]), .XN());
+  xk_xorxnor2_kk14_1 kk14_tree_5 (.A(kk14_level1_restored[2]), .B(kk14_level1_restored[3]), .X(kk14_level2[1]), .XN());
+  sg13g2_buf_1 kk14_restore_4 (.A(kk14_level2[0]), .X(kk14_level2_restored[0]));
+  sg13g2_buf_1 kk14_restore_5 (.A(kk14_level2[1]), .X(kk14_level2_restored[1]));
+  xk_xorxnor2_kk14_1 kk14_tree_6 (.A(kk14_level2_restored[0]), .B(kk14_level2_restored[1]), .X(kk14_parity), .XN());
+
+  // parity tree of xk_xorxnor2_kn17_1
+  // X is the output inverter of the pass-driven XN node and drives the next level.
+  xk_xorxnor2_kn17_1 kn17_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(kn17_level1[0]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(kn17_level1[1]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(kn17_level1[2]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(kn17_level1[3]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_4 (.A(kn17_level1[0]), .B(kn17_level1[1]), .X(kn17_level2[0]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_5 (.A(kn17_level1[2]), .B(kn17_level1[3]), .X(kn17_level2[1]), .XN());
+  xk_xorxnor2_kn17_1 kn17_tree_6 (.A(kn17_level2[0]), .B(kn17_level2[1]), .X(kn17_parity), .XN());
+
+  // parity tree of xk_xorxnor2_kim19_1
+  // X falls slowly at AB = 11, and a kit buffer restores it between levels.
+  xk_xorxnor2_kim19_1 kim19_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(kim19_level1[0]), .XN());
+  xk_xorxnor2_kim19_1 kim19_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(kim19_level1[1]), .XN());
+  xk_xorxnor2_kim19_1 kim19_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(kim19_level1[2]), .XN());
+  xk_xorxnor2_kim19_1 kim19_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(kim19_level1[3]), .XN());
+  sg13g2_buf_1 kim19_restore_0 (.A(kim19_level1[0]), .X(kim19_level1_restored[0]));
+  sg13g2_buf_1 kim19_restore_1 (.A(kim19_level1[1]), .X(kim19_level1_restored[1]));
+  sg13g2_buf_1 kim19_restore_2 (.A(kim19_level1[2]), .X(kim19_level1_restored[2]));
+  sg13g2_buf_1 kim19_restore_3 (.A(kim19_level1[3]), .X(kim19_level1_restored[3]));
+  xk_xorxnor2_kim19_1 kim19_tree_4 (.A(kim19_level1_restored[0]), .B(kim19_level1_restored[1]), .X(kim19_level2[0]), .XN());
+  xk_xorxnor2_kim19_1 kim19_tree_5 (.A(kim19_level1_restored[2]), .B(kim19_level1_restored[3]), .X(kim19_level2[1]), .XN());
+  sg13g2_buf_1 kim19_restore_4 (.A(kim19_level2[0]), .X(kim19_level2_restored[0]));
+  sg13g2_buf_1 kim19_restore_5 (.A(kim19_level2[1]), .X(kim19_level2_restored[1]));
+  xk_xorxnor2_kim19_1 kim19_tree_6 (.A(kim19_level2_restored[0]), .B(kim19_level2_restored[1]), .X(kim19_parity), .XN());
+
   // parity registers and output drivers
-  // xk_inv_4 stands in for the output buffer, so both parity ports carry the inverted parity.
+  // xk_inv_4 stands in for the output buffer, so every parity port carries the inverted parity.
   sg13g2_dfrbp_1 kim22_parity_reg (.CLK(clk), .D(kim22_parity), .RESET_B(reset_n), .Q(kim22_parity_q), .Q_N());
   sg13g2_dfrbp_1 xor2_parity_reg (.CLK(clk), .D(xor2_parity), .RESET_B(reset_n), .Q(xor2_parity_q), .Q_N());
+  sg13g2_dfrbp_1 kk14_parity_reg (.CLK(clk), .D(kk14_parity), .RESET_B(reset_n), .Q(kk14_parity_q), .Q_N());
+  sg13g2_dfrbp_1 kn17_parity_reg (.CLK(clk), .D(kn17_parity), .RESET_B(reset_n), .Q(kn17_parity_q), .Q_N());
+  sg13g2_dfrbp_1 kim19_parity_reg (.CLK(clk), .D(kim19_parity), .RESET_B(reset_n), .Q(kim19_parity_q), .Q_N());
   xk_inv_4 kim22_parity_driver (.A(kim22_parity_q), .Y(parity_kim22_n));
   xk_inv_4 xor2_parity_driver (.A(xor2_parity_q), .Y(parity_xor2_n));
+  xk_inv_4 kk14_parity_driver (.A(kk14_parity_q), .Y(parity_kk14_n));
+  xk_inv_4 kn17_parity_driver (.A(kn17_parity_q), .Y(parity_kn17_n));
+  xk_inv_4 kim19_parity_driver (.A(kim19_parity_q), .Y(parity_kim19_n));
 
   // fill cells
   (* keep *) xk_fill_1 fill_0 ();

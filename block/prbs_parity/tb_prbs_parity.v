@@ -11,13 +11,19 @@ module tb_prbs_parity;
   wire prbs;
   wire parity_kim22_n;
   wire parity_xor2_n;
+  wire parity_kk14_n;
+  wire parity_kn17_n;
+  wire parity_kim19_n;
 
   prbs_parity dut (
     .clk(clk),
     .rst(rst),
     .prbs(prbs),
     .parity_kim22_n(parity_kim22_n),
-    .parity_xor2_n(parity_xor2_n)
+    .parity_xor2_n(parity_xor2_n),
+    .parity_kk14_n(parity_kk14_n),
+    .parity_kn17_n(parity_kn17_n),
+    .parity_kim19_n(parity_kim19_n)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -26,6 +32,9 @@ module tb_prbs_parity;
   wire [6:0] state = {dut.state_6.Q, dut.state_5.Q, dut.state_4.Q, dut.state_3.Q,
                       dut.state_2.Q, dut.state_1.Q, dut.state_0.Q};
   wire       feedback = dut.feedback_gate.XN;
+  // the inverted parity at the XN output of each dual-output tree's last cell
+  wire [3:0] tree_xn = {dut.kim19_tree_6.XN, dut.kn17_tree_6.XN, dut.kk14_tree_6.XN, dut.kim22_tree_6.XN};
+  wire [4:0] ports = {parity_kim19_n, parity_kn17_n, parity_kk14_n, parity_xor2_n, parity_kim22_n};
 
   integer errors = 0;
   integer cycle;
@@ -42,8 +51,8 @@ module tb_prbs_parity;
     begin
       errors = errors + 1;
       if (errors <= 20)
-        $display("  MISS cycle %0d: %0s (state %b, feedback %b, prbs %b, kim22_n %b, xor2_n %b)",
-                 cycle, what, state, feedback, prbs, parity_kim22_n, parity_xor2_n);
+        $display("  MISS cycle %0d: %0s (state %b, feedback %b, prbs %b, parity ports %b, tree XN %b)",
+                 cycle, what, state, feedback, prbs, ports, tree_xn);
     end
   endtask
 
@@ -55,7 +64,7 @@ module tb_prbs_parity;
     $display("tb_prbs_parity: reset for 3 cycles");
     repeat (3) @(negedge clk);
     if (state !== 7'b0) fail("state not cleared by reset");
-    if (parity_kim22_n !== 1'b1 || parity_xor2_n !== 1'b1) fail("parity ports not 1 in reset");
+    if (ports !== 5'b11111) fail("parity ports not 1 in reset");
     rst = 1'b0;
     model = 7'b0;
     parity_valid = 1'b0;
@@ -72,8 +81,14 @@ module tb_prbs_parity;
       if (parity_valid) begin
         if (parity_kim22_n !== ~parity_expected) fail("kim22 tree parity wrong");
         if (parity_xor2_n !== ~parity_expected) fail("xor2 tree parity wrong");
+        if (parity_kk14_n !== ~parity_expected) fail("kk14 tree parity wrong");
+        if (parity_kn17_n !== ~parity_expected) fail("kn17 tree parity wrong");
+        if (parity_kim19_n !== ~parity_expected) fail("kim19 tree parity wrong");
       end
       parity_expected = ^{state, feedback};
+
+      // the last cell's XN carries the inverted parity of the present state
+      if (tree_xn !== {4{~parity_expected}}) fail("XN of a tree's last cell wrong");
       parity_valid = 1'b1;
 
       if (^state === 1'bx) begin
@@ -89,8 +104,8 @@ module tb_prbs_parity;
       if (state === 7'h7f) fail("lock-up state reached");
 
       if (cycle % 32 == 0)
-        $display("tb_prbs_parity: cycle %0d state %b parity ports %b %b, %0d distinct so far",
-                 cycle, state, parity_kim22_n, parity_xor2_n, distinct);
+        $display("tb_prbs_parity: cycle %0d state %b parity ports %b, tree XN %b, %0d distinct so far",
+                 cycle, state, ports, tree_xn, distinct);
 
       model = {model[5:0], model_feedback};
       @(negedge clk);

@@ -1,0 +1,300 @@
+"""xk_xorxnor2_kn17_1 layout"""
+
+import math
+
+from xorkit import ROOT
+from xorkit.layout import CellBuilder, main, schematic_devices
+from xorkit.switch import read_netlist
+
+NAME = "xk_xorxnor2_kn17_1"
+
+# fingers left to right between diffusion nets
+NMOS = [("N4", "XN", "up"), ("N1", "A", "up"), ("N2", "B", "down"), ("N3", "A", "up")]
+NMOS_DIFFUSIONS = ["X", "VSS", "AN|A", "XN", "B"]
+PMOS = [("P4", "XN", "up"), ("P2", "B", "up"), ("P1", "A", "up"), ("P1", "A", "up"), ("P2", "B", "up"),
+        ("P3", "AN", "up")]
+PMOS_DIFFUSIONS = ["X", "VDD|XN", "AN", "VDD", "AN", "XN", "B"]
+
+# places of columns and fingers in walk order
+NMOS_PLACES = [0, 1, 2, 4, 6, 10, 11, 12, 13, 14]
+PMOS_PLACES = [0, 1, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14]
+
+# Metal2 lanes over the VDD rail
+LANES = {0: "X", 4: "XN", 6: "AN", 8: "A", 12: "XN", 14: "B"}
+
+
+def walk(stack, diffusions, places):
+    """Place of each column and finger: {place: ("column", index, net) or ("finger", index, gate)}."""
+    order = []
+    for index, net in enumerate(diffusions):
+        if index > 0:
+            order.append(("finger", index - 1, stack[index - 1][1]))
+        if net == "-":
+            continue
+        for side in net.split("|"):
+            order.append(("column", None, side))
+    if len(order) != len(places):
+        raise ValueError(f"{NAME}: {len(places)} places for {len(order)} columns and fingers")
+    found, column = {}, 0
+    for place, (kind, index, net) in zip(places, order):
+        if kind == "column":
+            index, column = column, column + 1
+        found[place] = (kind, index, net)
+    return found
+
+
+def finger_widths(kind, stack, diffusions):
+    """Finger widths from the schematic, once each finger's nets and each device's finger
+    count agree with it."""
+    devices = schematic_devices(NAME)
+    circuit = {d.name: d for d in read_netlist(ROOT / "cells" / NAME / f"{NAME}.spice", NAME).devices}
+    for index, (name, gate, _) in enumerate(stack):
+        device = circuit[name]
+        sides = {diffusions[index].split("|")[-1], diffusions[index + 1].split("|")[0]}
+        if device.kind != kind or device.gate != gate or sides != {device.drain, device.source}:
+            raise ValueError(f"{NAME}: a finger of {name} joins {'/'.join(sorted(sides))} under {gate}, "
+                             f"not {device.drain}/{device.source} under {device.gate}")
+    for name in {name for name, _, _ in stack}:
+        count = sum(1 for other, _, _ in stack if other == name)
+        if count != devices[name][2]:
+            raise ValueError(f"{NAME}: {name} has {count} fingers, ng={devices[name][2]} in the schematic")
+    drawn = {name for name, _, _ in NMOS + PMOS}
+    if drawn != set(circuit):
+        raise ValueError(f"{NAME}: the layout draws {sorted(drawn)}, the schematic has {sorted(circuit)}")
+    return [devices[name][1] for name, _, _ in stack]
+
+
+def gap(a, b):
+    """Distance between two boxes, corner to corner where they overlap neither way."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+class Metal2:
+    """Metal2 and Via1 by net, with a check against Mn.b and V1.b."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        rules = cell.rules
+        self.half = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) / 2
+        self.reach = rules.via1.size / 2 + rules.metal2.endcap
+        self.shapes = []
+        self.cuts = []
+
+    def box(self, net, x0, y0, x1, y1):
+        shape = (round(min(x0, x1), 4), round(min(y0, y1), 4), round(max(x0, x1), 4), round(max(y0, y1), 4))
+        self.cell.metal2(*shape)
+        self.shapes.append((net, shape))
+
+    def cut(self, x, y):
+        self.cell.via(x, y)
+        self.cuts.append((round(x, 4), round(y, 4)))
+
+    def lane(self, net, x, ys, top=None):
+        """Vertical Metal2 at x with a Via1 at each height in ys, up to top where given."""
+        for y in ys:
+            self.cut(x, y)
+        high = max(ys) + self.reach if top is None else max(top, max(ys) + self.reach)
+        self.box(net, x - self.half, min(ys) - self.reach, x + self.half, high)
+
+    def verify(self):
+        rules = self.cell.rules
+        for i, (net, shape) in enumerate(self.shapes):
+            for other, other_shape in self.shapes[i + 1:]:
+                between = gap(shape, other_shape)
+                if net != other and between < rules.metal2.space - 1e-6:
+                    raise ValueError(f"{NAME}: Metal2 of {net} at {shape} comes {between:.3f} um from Metal2 "
+                                     f"of {other} at {other_shape}, under Mn.b ({rules.metal2.space} um)")
+        half = rules.via1.size / 2
+        for i, (x, y) in enumerate(self.cuts):
+            for other_x, other_y in self.cuts[i + 1:]:
+                between = gap((x - half, y - half, x + half, y + half),
+                              (other_x - half, other_y - half, other_x + half, other_y + half))
+                if (x, y) != (other_x, other_y) and between < rules.via1.space - 1e-6:
+                    raise ValueError(f"{NAME}: Via1 at ({x}, {y}) and ({other_x}, {other_y}) are "
+                                     f"{between:.3f} um apart, under V1.b ({rules.via1.space} um)")
+
+
+def build():
+    cell = CellBuilder(NAME)
+    rules, frame = cell.rules, cell.frame
+    m1, via, m2 = rules.metal1, rules.via1, rules.metal2
+    snap = rules.snap
+    strip, reach = cell.strip_width, cell.via_reach
+    half = m1.width / 2
+    metal2 = Metal2(cell)
+
+    def ceil(value):
+        return round(math.ceil(round(value / rules.grid, 6)) * rules.grid, 4)
+
+    # plans
+    options = {}
+    for kind, stack, diffusions in (("nmos", NMOS, NMOS_DIFFUSIONS), ("pmos", PMOS, PMOS_DIFFUSIONS)):
+        options[kind] = {"widths": finger_widths(kind, stack, diffusions), "pads": [p for _, _, p in stack],
+                         "devices": [d for d, _, _ in stack]}
+    n_gates, p_gates = [g for _, g, _ in NMOS], [g for _, g, _ in PMOS]
+    n_places = walk(NMOS, NMOS_DIFFUSIONS, NMOS_PLACES)
+    p_places = walk(PMOS, PMOS_DIFFUSIONS, PMOS_PLACES)
+
+    # One place is the tightest column to finger pitch, and two places hold a Metal2 lane.
+    trial = cell.plan("pmos", p_gates, PMOS_DIFFUSIONS, **options["pmos"])
+    step = round(trial.finger_centre(0) - trial.column_x(0), 4)
+    lane_pitch = max(2 * metal2.half + m2.space, via.size + via.space)
+    if 2 * step < lane_pitch - 1e-9:
+        raise ValueError(f"{NAME}: lanes two steps apart ({2 * step} um) are under the Metal2 pitch")
+    first = max(trial.column_x(0), cell.plan("nmos", n_gates, NMOS_DIFFUSIONS, **options["nmos"]).column_x(0))
+    plans = []
+    for kind, gates, diffusions, places in (("nmos", n_gates, NMOS_DIFFUSIONS, NMOS_PLACES),
+                                            ("pmos", p_gates, PMOS_DIFFUSIONS, PMOS_PLACES)):
+        centres = [round(first + step * p, 4) for p in places]
+        plans.append(cell.plan(kind, gates, diffusions, centres=centres, **options[kind]))
+    cell.fit(*plans)
+    length = step * max(PMOS_PLACES + NMOS_PLACES)
+    origin = snap((cell.width - length) / 2)
+
+    def x(place):
+        return round(origin + step * place, 4)
+
+    nmos = cell.stack("nmos", n_gates, NMOS_DIFFUSIONS, centres=[x(p) for p in NMOS_PLACES], **options["nmos"])
+    pmos = cell.stack("pmos", p_gates, PMOS_DIFFUSIONS, centres=[x(p) for p in PMOS_PLACES], **options["pmos"])
+
+    def column(placed, places, place, net):
+        kind, index, name = places[place]
+        if kind != "column" or name != net:
+            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a column of {net}")
+        return placed.column(index)
+
+    def pad(placed, places, place, net):
+        kind, index, name = places[place]
+        if kind != "finger" or name != net:
+            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a gate of {net}")
+        return placed.pad(index)
+
+    def across(x0, y):
+        """Metal1 under a Via1 with its end caps left and right."""
+        cell.metal1(x0 - reach, y - strip / 2, x0 + reach, y + strip / 2)
+
+    # supplies
+    cell.source_ties(nmos, pmos)
+
+    # NMOS levels
+    n_pad_top = max(nmos.pad(i)[3] for i, (_, _, side) in enumerate(NMOS) if side == "up")
+    a_track = (snap(n_pad_top + m1.space), 0.0)
+    a_track = (a_track[0], round(a_track[0] + strip, 4))
+    xn_track = (round(frame.ptap_leg_bottom - strip, 4), frame.ptap_leg_bottom)
+    if xn_track[0] - a_track[1] < m1.space - 1e-9:
+        raise ValueError(f"{NAME}: the NMOS tracks come within M1.b")
+    a_y = round((a_track[0] + a_track[1]) / 2, 4)
+    xn_y = round((xn_track[0] + xn_track[1]) / 2, 4)
+
+    # PMOS levels
+    p_pads = [pmos.pad(i) for i in range(len(PMOS))]
+    p_pad_top = max(p[3] for p in p_pads)
+    pad_y = round((p_pads[0][1] + p_pads[0][3]) / 2, 4)
+    b_track = (snap(p_pad_top + m1.space), 0.0)
+    b_track = (b_track[0], round(b_track[0] + m1.width, 4))
+    an_y = ceil(pad_y + metal2.reach + m2.space + metal2.half)
+    # A router's Via1 on the pin track keeps its Metal2 clear of the AN crossing.
+    access = via.size / 2 + m2.endcap + m2.space
+    pin_y = ceil(max(b_track[1] + m1.space + strip / 2, an_y + metal2.half + access + rules.grid))
+    pin_track = (round(pin_y - strip / 2, 4), round(pin_y + strip / 2, 4))
+    if pin_track[1] > frame.height - rules.rail.width / 2 - m1.wide_space + 1e-9:
+        raise ValueError(f"{NAME}: the PMOS pin track meets the upper VSS rail")
+
+    # lane landings
+    n_vias = {p: [] for p in LANES}
+    p_vias = {p: [] for p in LANES}
+    for place, net in LANES.items():
+        if n_places.get(place, (None, None, None))[::2] == ("column", net):
+            centre, _, top = column(nmos, n_places, place, net)
+            cell.landing(centre, round(top - reach, 4))
+            n_vias[place].append(round(top - reach, 4))
+        if p_places.get(place, (None, None, None))[::2] == ("column", net):
+            centre, bottom, _ = column(pmos, p_places, place, net)
+            cell.landing(centre, round(bottom + reach, 4))
+            p_vias[place].append(round(bottom + reach, 4))
+
+    # A track and P1 bar
+    n1 = pad(nmos, n_places, 4, "A")
+    n3 = pad(nmos, n_places, 13, "A")
+    a_pin = (x(4) - strip / 2, n1[1], x(4) + strip / 2, a_track[1])
+    cell.metal1(*a_pin)
+    cell.vertical(x(13), n3[1], a_track[1])
+    # N2's gate contact lies under the stack, so the A column rises to the track.
+    _, _, a_top = column(nmos, n_places, 10, "A")
+    cell.vertical(x(10), a_top - m1.width, a_track[1])
+    cell.metal1(x(4) - strip / 2, a_track[0], x(13) + half, a_track[1])
+    n_vias[8].append(a_y)
+    p1_left = pad(pmos, p_places, 7, "A")
+    p1_right = pad(pmos, p_places, 9, "A")
+    cell.metal1(p1_left[0], p1_left[1], p1_right[2], p1_right[3])
+    p_vias[8].append(pad_y)
+
+    # XN track and P4
+    n4 = pad(nmos, n_places, 1, "XN")
+    cell.vertical(x(1), n4[1], xn_track[1])
+    cell.metal1(x(1) - half, xn_track[0], x(12) + reach, xn_track[1])
+    n_vias[4].append(xn_y)
+    n_vias[12].append(xn_y)
+    p4 = pad(pmos, p_places, 1, "XN")
+    across(x(1), pad_y)
+    cell.vertical(x(1), p4[1], pin_track[1])
+    metal2.cut(x(1), pad_y)
+    metal2.box("XN", x(1) - metal2.reach, pad_y - metal2.half, x(4) + metal2.half, pad_y + metal2.half)
+
+    # B under the NMOS stack
+    n2 = pad(nmos, n_places, 11, "B")
+    b_column = column(nmos, n_places, 14, "B")
+    cell.metal1(n2[0], n2[1], x(14) + half, n2[3])
+    cell.vertical(x(14), n2[1], b_column[1] + m1.width)
+
+    # B over the PMOS stack
+    for place in (5, 11):
+        contact = pad(pmos, p_places, place, "B")
+        cell.vertical(x(place), contact[1], b_track[1])
+    p3 = pad(pmos, p_places, 13, "AN")
+    p3_metal = (round(x(11) + half + m1.space, 4), p3[1], round(x(13) + reach, 4), p3[3])
+    if (p3_metal[2] - p3_metal[0]) * (p3_metal[3] - p3_metal[1]) < m1.min_area - 1e-9:
+        raise ValueError(f"{NAME}: P3's gate contact Metal1 is under M1.d")
+    cell.metal1(*p3_metal)
+    riser = (round(p3_metal[2] + m1.space, 4), round(p3_metal[2] + m1.space + m1.width, 4))
+    p_b_column = column(pmos, p_places, 14, "B")
+    cell.metal1(x(14) - half, p_b_column[2] - m1.width, riser[1], p_b_column[2])
+    cell.metal1(riser[0], p_b_column[2] - m1.width, riser[1], pin_track[1])
+    cell.metal1(x(5) - half, b_track[0], riser[1], b_track[1])
+
+    # AN over the PMOS stack
+    _, _, an_top = column(pmos, p_places, 10, "AN")
+    an_column_y = round(an_top - reach, 4)
+    cell.landing(x(10), an_column_y)
+    metal2.lane("AN", x(10), [an_column_y], top=an_y + metal2.half)
+    metal2.lane("AN", x(13), [pad_y], top=an_y + metal2.half)
+    metal2.box("AN", x(6) - metal2.half, an_y - metal2.half, x(13) + metal2.half, an_y + metal2.half)
+
+    # X pin beside the NMOS stack
+    x_column = column(nmos, n_places, 0, "X")
+    band = (round(rules.rail.width / 2 + m1.wide_space, 4), 0.0)
+    band = (band[0], round(band[0] + strip, 4))
+    x_pin = (frame.side_setback, band[0], x(0) + strip / 2, band[1])
+    cell.vertical(x(0), band[0], x_column[1] + m1.width)
+
+    # lanes
+    tops = {4: pad_y + metal2.half, 6: an_y + metal2.half}
+    for place, net in LANES.items():
+        ys = n_vias[place] + p_vias[place]
+        if not n_vias[place] or not (p_vias[place] or place in tops):
+            raise ValueError(f"{NAME}: lane {place} of {net} lands in one stack only")
+        metal2.lane(net, x(place), ys, top=tops.get(place))
+    metal2.verify()
+
+    # pins
+    cell.pin("A", *a_pin)
+    cell.pin("B", x(5) - half, pin_track[0], riser[1], pin_track[1])
+    cell.pin("X", *x_pin)
+    cell.pin("XN", frame.side_setback, pin_track[0], round(x(5) - half - m1.space, 4), pin_track[1])
+    return cell
+
+
+if __name__ == "__main__":
+    main(build)

@@ -49,6 +49,9 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | xk_inv_4 | Y = !A, X4 | 9 | 32.6592 | every signoff check passes |
 | xk_xorxnor2_kim22_1 | X = A ^ B, XN = !(A ^ B), X1 | 14 | 50.8032 | every signoff check passes but nine XN points of arcs, a `tool:` row in `signoff/pending` |
 | xk_xor2_1 | X = A ^ B, X1 | 16 | 58.0608 | every signoff check passes |
+| xk_xorxnor2_kk14_1 | X = A ^ B, XN = !(A ^ B); X a degraded high at AB = 01, XN weaker than X1 falling | 12 | 43.546 | arcs and swing rows open in `signoff/pending` |
+| xk_xorxnor2_kn17_1 | X = A ^ B, XN = !(A ^ B), X1 | 13 | 47.174 | arcs rows open in `signoff/pending` |
+| xk_xorxnor2_kim19_1 | X = A ^ B, XN = !(A ^ B); X weaker than X1 falling | 12 | 43.546 | arcs and swing rows open in `signoff/pending` |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
@@ -160,6 +163,14 @@ carries the grid's smallest load (1 fF). Internal energy follows the kit's conve
 mean of the charge drawn from VDD and returned to VSS on each edge, less half of each
 load's CV2. The module's docstring states the details.
 
+An output that has not settled within 2% of its swing by the end of its window is simulated
+again in a window twice as long, up to three times. An output whose levels the cell states
+(the catalog's `levels`, and the same in the cell's `[[cell]]` entry of
+`signoff/xorkit.toml`) counts as settled once it passes its stated level. Its edges that
+reach the rail take the kit's thresholds, and an edge that stops short of the rail (X of
+xk_xorxnor2_kk14_1 at AB = 01, highest 0 at VDD/10 and lowest 1 at VDD - 0.55 V) takes its
+slew between 20% and 80% of the stated levels.
+
 ngspice sets its own time step from the truncation error, with the tolerance cut from 7
 to 0.05 and the largest step a twentieth of the window. Against the fixed step of a
 twentieth of the fastest edge that commit 17c68af took, the typical tables of xk_xor2_1
@@ -173,14 +184,13 @@ slew and 0.0234 pF load, and a split arc's default is written with `ifnone`.
 ### Dual-output and pass-driven cells
 
 Three rules in the characteriser follow from the catalog's `max_capacitance`,
-`driven_from` and `pass_driven` entries (xorkit/catalog.py). xk_xorxnor2_kim22_1 is the
-only cell built so far that they apply to.
+`driven_from` and `pass_driven` entries (xorkit/catalog.py).
 
-| Rule | xk_xorxnor2_kim22_1 |
+| Rule | Cells |
 | --- | --- |
-| A pass-driven output has a max_capacitance, a load of the grid. | X: 0.0234 pF |
-| An output driven from another output's node is characterised with that output at its max_capacitance, which bounds its delay from above. | XN with 23.4 fF on X |
-| The top of each input's capacitance range is its charge with every pass-driven output at its max_capacitance. The capacitance itself is the pin's own. | A: 19.6 fF, range top 47.1 fF (typical) |
+| A pass-driven output has a max_capacitance, a load of the grid. | X of xk_xorxnor2_kim22_1 and xk_xorxnor2_kk14_1, XN of xk_xorxnor2_kn17_1: 0.0234 pF |
+| An output driven from another output's node is characterised with that output at its max_capacitance, which bounds its delay from above. | XN with 23.4 fF on X (kim22, kk14, kim19), X with 23.4 fF on XN (kn17) |
+| The top of each input's capacitance range is its charge with every pass-driven output at its max_capacitance. The capacitance itself is the pin's own. | A of xk_xorxnor2_kim22_1: 19.6 fF, range top 47.1 fF (typical) |
 
 OpenSTA takes the top of a capacitance range as the pin's load in a max-delay analysis, so
 the cell that drives A or B is timed as if it also charged 23.4 fF on X. X at its limit
@@ -203,7 +213,7 @@ figures are rows of `signoff/pending`. At the typical corner, with 96.6 ps and 2
 input slews, XN's tables are 3.3% to 34.1% slow with 1 fF on X and 300 fF on XN, and 13.9%
 to 91.3% slow with 1 fF on both. OpenSTA takes the same tables in a min-delay analysis, so
 a hold check through XN is optimistic by that much, and no early Liberty for
-`read_liberty -min` is built yet. OpenSTA's whole path is 45.8% (rising) and 30.0%
+`read_liberty -min` is built yet. OpenSTA's whole path is 40.1% (rising) and 29.5%
 (falling) over ngspice. OpenSTA's power report books the net that drives A at the top of
 A's range, which counts the charge for 23.4 fF on X twice (0.678 against 0.354 uW in the
 test), and no Liberty for power analysis is built yet.
@@ -253,9 +263,12 @@ run of commit f45d9f6) in `doc/frames.rst`. `doc/study.rst` discusses the result
 ## Demonstrator block
 
 `make block` runs OpenROAD-flow-scripts on `block/prbs_parity` (a PRBS7 generator feeding
-8-input parity trees of xk_xorxnor2_kim22_1 and xk_xor2_1) from Verilog to the final GDS,
-with the results in `build/block/`. A kit sg13g2_buf_1 restores each X of the first two
-levels of the xk_xorxnor2_kim22_1 tree, because X is pass-driven. It then checks that no Metal2 outside an xorkit cell
+one 8-input parity tree of each of xk_xorxnor2_kim22_1, xk_xor2_1, xk_xorxnor2_kk14_1,
+xk_xorxnor2_kn17_1 and xk_xorxnor2_kim19_1) from Verilog to the final GDS, with the results
+in `build/block/`. A kit sg13g2_buf_4 drives the trees from each state bit and from the
+feedback. A kit sg13g2_buf_1 restores each X of the first two levels of the
+xk_xorxnor2_kim22_1 and xk_xorxnor2_kk14_1 trees, whose X is pass-driven, and of the
+xk_xorxnor2_kim19_1 tree, whose X falls slowly at AB = 11. It then checks that no Metal2 outside an xorkit cell
 comes near a cell's own Metal2, because the cells' straps cross the VDD rail and the
 power grid drops via stacks on that rail. The flow keeps cells away from those stacks with
 placement blockages over every VDD stripe. Signoff's routed check runs DRC and LVS on the
