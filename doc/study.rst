@@ -23,10 +23,10 @@ after a whole signoff run.
 .. include:: ranking.rst
 
 The published gains are context and not pass marks. On SG13G2 the kit's single-output
-XOR2 is faster and smaller than either xorkit cell. The section III cell is the slowest:
-its XN output follows X through an inverter, and X is passed from the input pins, so the
-FO4 load of the pass paths falls on the inputs' buffers. Its rows in the benches, from the
-signoff run of commit f93e141:
+XOR2 is faster and smaller than every xorkit cell. Of the two central cells the section III
+cell is the slower: its XN output follows X through an inverter, and X is passed from the
+input pins, so the FO4 load of the pass paths falls on the inputs' buffers. Its rows in the
+benches, from the signoff run of commit f93e141:
 
 =========================  ======  =======  =======
 Figure                     typ     slow     fast
@@ -44,6 +44,40 @@ pass. The section III cell's lowest high level at the slow corner is 96.82% of V
 90.21% in the signoff run of commit f45d9f6 on the first frame. The low point comes from
 the FO4 copies, which pull X towards their own B through P2 and N3 until their inverters
 switch.
+
+The predecessor cells
+---------------------
+
+The three circuits of section II are drawn on the second frame in the same way as the
+section III cell, from their recovered netlists at the widths of those netlists, and run in
+the same benches and runs as the others. Their figures from the signoff run of commit
+e1d67f5:
+
+==========================  =================  =================  =================
+Figure (typ / slow / fast)  Kumar-Kumar        Kumar-Nath         Kim 2019
+==========================  =================  =================  =================
+Sites                       12                 13                 12
+FO4 delay to X (ps)         229 / 375 / 143    536 / 851 / 360    333 / 521 / 203
+FO4 delay to XN (ps)        544 / 3549 / 322   219 / 338 / 150    607 / none / 362
+Energy (fJ)                 69.6 / 46.4 / 89.6 98.6 / 77.6 / 123  91.5 / 56.5 / 117
+X high at 2 ns (% VDD)      60.3 / 55.1 / 65.6 100 / 100 / 100    99.96 / 99.84 / 99.98
+X low at 2 ns (% VDD)       0.004 / 0.01 / 0   0 / 0 / 0          2.5 / 37.4 / 0.4
+XN high at 2 ns (% VDD)     100 / 100 / 100    100 / 99.99 / 100  99.4 / 28.7 / 99.98
+XN low at 2 ns (% VDD)      7.5 / 60.0 / 0.7   0 / 0.02 / 0       0 / 0 / 0
+==========================  =================  =================  =================
+
+The Kumar-Nath cell is the fastest of the four 8T circuits, with a toggle rate of 0.729 GHz
+against 0.482 GHz for the section III cell, so on SG13G2 the ranking of the paper does not
+hold for it. Its pass devices drive XN, and X is its inverter, so the slow output is X
+rather than XN. The Kim 2019 cell misses the swing rows at the slow corner, because X falls
+at AB = 11 through N3, whose gate F is passed high by N1 and N2 only to VDD less a
+threshold. The Kumar-Kumar cell's X is a degraded high at AB = 01 at every corner, as the
+recovered netlist predicts, so its toggle search finds no rate down to 0.1 GHz for X and
+the table ranks it last. Its XN then falls through an N4 whose gate sees that degraded high,
+which takes 3.5 ns at FO4 at the slow corner. The cells keep the widths of the recovered
+netlists, and the misses stand in ``signoff/pending`` with their figures. The FO4 delay to
+XN of the Kim 2019 cell is given at the typical and fast corners only, since at the slow
+corner XN does not cross half the supply within the bench's 2 ns between edges.
 
 Two frames
 ----------
@@ -125,8 +159,8 @@ The layout of each XOR-XNOR cell adds wiring to every node on its critical path.
 table below puts the gate load of each node, counted from the schematic as above, beside
 the capacitance of the capacitors on that node in the netlist that ``signoff extract``
 writes (build/extracted/CELL.spice, Magic's wiring capacitance to every other net). The
-figures come from the critical_path benches of the signoff run of this change (commit
-f93e141 for the section III cell, whose layout has not changed since), which run for each
+figures come from the critical_path benches of the signoff run of commit e1d67f5 (the
+section III cell's equal those of commit f93e141, since its layout has not changed), which run for each
 cell::
 
     python -m xorkit.critical_path \
