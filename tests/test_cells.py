@@ -336,3 +336,36 @@ def test_centre_off_the_grid_fails():
     rules = rule_table.load()
     with pytest.raises(pcells.StackError, match="off the 0.005 um grid"):
         pcells.StackPlan(rules, "nmos", ["A"], ["X", "Y"], centres=[1.5, 1.7575, 2.0151])
+
+
+# Metal2 check of the generators
+
+def checked(shapes=(), cuts=()):
+    from xorkit.layout import CellBuilder, CheckedMetal2
+    metal2 = CheckedMetal2(CellBuilder("xk_probe_1"))
+    for net, box in shapes:
+        metal2.box(net, *box)
+    for x, y in cuts:
+        metal2.cut(x, y)
+    return metal2
+
+
+@pytest.mark.parametrize("space, good", [(0.21, True), (0.205, False)])
+def test_metal2_check_of_two_nets_in_either_order(space, good):
+    first, second = ("A", (0.0, 0.0, 0.2, 1.0)), ("B", (0.2 + space, 0.0, 0.4 + space, 1.0))
+    for shapes in ([first, second], [second, first]):
+        metal2 = checked(shapes)
+        if good:
+            metal2.verify()
+        else:
+            with pytest.raises(ValueError, match="under Mn.b"):
+                metal2.verify()
+    checked([first, ("A", second[1])]).verify()
+
+
+def test_metal2_check_of_via1_spacing():
+    rules = checked().cell.rules
+    pitch = rules.via1.size + rules.via1.space
+    checked(cuts=[(0.0, 0.0), (pitch, 0.0)]).verify()
+    with pytest.raises(ValueError, match="under V1.b"):
+        checked(cuts=[(0.0, 0.0), (round(pitch - 0.005, 4), 0.0)]).verify()

@@ -3,7 +3,7 @@
 import math
 
 from xorkit import ROOT
-from xorkit.layout import CellBuilder, main, schematic_devices
+from xorkit.layout import CellBuilder, CheckedMetal2, main, schematic_devices
 from xorkit.switch import read_netlist
 
 NAME = "xk_xor2_1"
@@ -40,68 +40,6 @@ def finger_widths(stack, diffusions):
     return [devices[name][1] for name, _, _ in stack]
 
 
-def gap(a, b):
-    """Distance between two boxes, corner to corner where they overlap neither way."""
-    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
-    return math.hypot(dx, dy)
-
-
-class Metal2:
-    """Straps, runs and jogs by net, with a check against Mn.b and V1.b."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        rules = cell.rules
-        self.half = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) / 2
-        self.reach = rules.via1.size / 2 + rules.metal2.endcap
-        self.shapes = []
-        self.cuts = []
-
-    def box(self, net, x0, y0, x1, y1):
-        shape = (round(min(x0, x1), 4), round(min(y0, y1), 4), round(max(x0, x1), 4), round(max(y0, y1), 4))
-        self.cell.metal2(*shape)
-        self.shapes.append((net, shape))
-
-    def cut(self, x, y):
-        self.cell.via(x, y)
-        self.cuts.append((x, y))
-
-    def strap(self, net, x, ys):
-        """Vertical Metal2 at x with a Via1 at each height in ys."""
-        for y in ys:
-            self.cut(x, y)
-        self.box(net, x - self.half, min(ys) - self.reach, x + self.half, max(ys) + self.reach)
-
-    def run(self, net, x, y, end):
-        """Vertical Metal2 at x from a Via1 at y to a jog at end."""
-        self.cut(x, y)
-        self.box(net, x - self.half, min(y, end) - self.reach, x + self.half, max(y, end) + self.reach)
-
-    def jog(self, net, xs, y):
-        """Horizontal Metal2 at y with a Via1 at each place in xs."""
-        for x in xs:
-            self.cut(x, y)
-        self.box(net, min(xs) - self.reach, y - self.half, max(xs) + self.reach, y + self.half)
-
-    def verify(self):
-        rules = self.cell.rules
-        for i, (net, shape) in enumerate(self.shapes):
-            for other, other_shape in self.shapes[i + 1:]:
-                between = gap(shape, other_shape)
-                if net != other and between < rules.metal2.space - 1e-6:
-                    raise ValueError(f"{NAME}: Metal2 of {net} at {shape} comes {between:.3f} um from Metal2 "
-                                     f"of {other} at {other_shape}, under Mn.b ({rules.metal2.space} um)")
-        half = rules.via1.size / 2
-        for i, (x, y) in enumerate(self.cuts):
-            for other_x, other_y in self.cuts[i + 1:]:
-                between = gap((x - half, y - half, x + half, y + half),
-                              (other_x - half, other_y - half, other_x + half, other_y + half))
-                if (x, y) != (other_x, other_y) and between < rules.via1.space - 1e-6:
-                    raise ValueError(f"{NAME}: Via1 at ({x}, {y}) and ({other_x}, {other_y}) are "
-                                     f"{between:.3f} um apart, under V1.b ({rules.via1.space} um)")
-
-
 def build():
     cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
@@ -111,7 +49,7 @@ def build():
     half = m1.width / 2
     pitch = snap(max(rules.metal2.width + rules.metal2.space, via.size + via.space, strip + m1.space))
     rail_half = rules.rail.width / 2
-    metal2 = Metal2(cell)
+    metal2 = CheckedMetal2(cell)
 
     def floor(value):
         return round(math.floor(round(value / rules.grid, 6)) * rules.grid, 4)

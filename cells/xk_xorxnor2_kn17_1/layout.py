@@ -3,7 +3,7 @@
 import math
 
 from xorkit import ROOT
-from xorkit.layout import CellBuilder, main, schematic_devices
+from xorkit.layout import CellBuilder, CheckedMetal2, main, schematic_devices
 from xorkit.switch import read_netlist
 
 NAME = "xk_xorxnor2_kn17_1"
@@ -64,58 +64,6 @@ def finger_widths(kind, stack, diffusions):
     return [devices[name][1] for name, _, _ in stack]
 
 
-def gap(a, b):
-    """Distance between two boxes, corner to corner where they overlap neither way."""
-    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
-    return math.hypot(dx, dy)
-
-
-class Metal2:
-    """Metal2 and Via1 by net, with a check against Mn.b and V1.b."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        rules = cell.rules
-        self.half = max(rules.metal2.width, rules.via1.size + 2 * rules.metal2.enclosure) / 2
-        self.reach = rules.via1.size / 2 + rules.metal2.endcap
-        self.shapes = []
-        self.cuts = []
-
-    def box(self, net, x0, y0, x1, y1):
-        shape = (round(min(x0, x1), 4), round(min(y0, y1), 4), round(max(x0, x1), 4), round(max(y0, y1), 4))
-        self.cell.metal2(*shape)
-        self.shapes.append((net, shape))
-
-    def cut(self, x, y):
-        self.cell.via(x, y)
-        self.cuts.append((round(x, 4), round(y, 4)))
-
-    def lane(self, net, x, ys, top=None):
-        """Vertical Metal2 at x with a Via1 at each height in ys, up to top where given."""
-        for y in ys:
-            self.cut(x, y)
-        high = max(ys) + self.reach if top is None else max(top, max(ys) + self.reach)
-        self.box(net, x - self.half, min(ys) - self.reach, x + self.half, high)
-
-    def verify(self):
-        rules = self.cell.rules
-        for i, (net, shape) in enumerate(self.shapes):
-            for other, other_shape in self.shapes[i + 1:]:
-                between = gap(shape, other_shape)
-                if net != other and between < rules.metal2.space - 1e-6:
-                    raise ValueError(f"{NAME}: Metal2 of {net} at {shape} comes {between:.3f} um from Metal2 "
-                                     f"of {other} at {other_shape}, under Mn.b ({rules.metal2.space} um)")
-        half = rules.via1.size / 2
-        for i, (x, y) in enumerate(self.cuts):
-            for other_x, other_y in self.cuts[i + 1:]:
-                between = gap((x - half, y - half, x + half, y + half),
-                              (other_x - half, other_y - half, other_x + half, other_y + half))
-                if (x, y) != (other_x, other_y) and between < rules.via1.space - 1e-6:
-                    raise ValueError(f"{NAME}: Via1 at ({x}, {y}) and ({other_x}, {other_y}) are "
-                                     f"{between:.3f} um apart, under V1.b ({rules.via1.space} um)")
-
-
 def build():
     cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
@@ -123,7 +71,7 @@ def build():
     snap = rules.snap
     strip, reach = cell.strip_width, cell.via_reach
     half = m1.width / 2
-    metal2 = Metal2(cell)
+    metal2 = CheckedMetal2(cell)
 
     def ceil(value):
         return round(math.ceil(round(value / rules.grid, 6)) * rules.grid, 4)
@@ -268,8 +216,8 @@ def build():
     _, _, an_top = column(pmos, p_places, 10, "AN")
     an_column_y = round(an_top - reach, 4)
     cell.landing(x(10), an_column_y)
-    metal2.lane("AN", x(10), [an_column_y], top=an_y + metal2.half)
-    metal2.lane("AN", x(13), [pad_y], top=an_y + metal2.half)
+    metal2.strap("AN", x(10), [an_column_y], top=an_y + metal2.half)
+    metal2.strap("AN", x(13), [pad_y], top=an_y + metal2.half)
     metal2.box("AN", x(6) - metal2.half, an_y - metal2.half, x(13) + metal2.half, an_y + metal2.half)
 
     # X pin beside the NMOS stack
@@ -285,7 +233,7 @@ def build():
         ys = n_vias[place] + p_vias[place]
         if not n_vias[place] or not (p_vias[place] or place in tops):
             raise ValueError(f"{NAME}: lane {place} of {net} lands in one stack only")
-        metal2.lane(net, x(place), ys, top=tops.get(place))
+        metal2.strap(net, x(place), ys, top=tops.get(place))
     metal2.verify()
 
     # pins
