@@ -3,7 +3,7 @@
 
 * side inputs of the load copies, 1 for high; the run takes the heavier state
 * first and then repeats with the other
-.param kim22_side=0 xor2_side=1 kit_xor2_side=1 kk14_side=0 kn17_side=1 kim19_side=1
+.param kim22_side=0 xor2_side=1 kit_xor2_side=1 kk14_side=0 kn17_side=1 kim19_side=1 xor2tg_side=0
 
 * supplies, one for each cell and one for each cell's drivers
 vkim22_vdd kim22_vdd 0 {vdd}
@@ -18,6 +18,8 @@ vkn17_vdd kn17_vdd 0 {vdd}
 vkn17_drv kn17_drv 0 {vdd}
 vkim19_vdd kim19_vdd 0 {vdd}
 vkim19_drv kim19_drv 0 {vdd}
+vxor2tg_vdd xor2tg_vdd 0 {vdd}
+vxor2tg_drv xor2tg_drv 0 {vdd}
 vref_drv ref_drv 0 {vdd}
 vload vload 0 {vdd}
 vkim22_side kim22_side 0 {kim22_side * vdd}
@@ -26,6 +28,7 @@ vkit_xor2_side kit_xor2_side 0 {kit_xor2_side * vdd}
 vkk14_side kk14_side 0 {kk14_side * vdd}
 vkn17_side kn17_side 0 {kn17_side * vdd}
 vkim19_side kim19_side 0 {kim19_side * vdd}
+vxor2tg_side xor2tg_side 0 {xor2tg_side * vdd}
 
 * ideal ramps, 0 to 1, scaled to vdd
 * AB goes 00 10 11 01 00 01 11 10 00, one edge each 2 ns from 0.5 ns, so each input
@@ -115,6 +118,18 @@ xkim19_xn2 kim19_xn kim19_side kim19_xn2_x kim19_xn2_xn vload 0 xk_xorxnor2_kim1
 xkim19_xn3 kim19_xn kim19_side kim19_xn3_x kim19_xn3_xn vload 0 xk_xorxnor2_kim19_1
 xkim19_xn4 kim19_xn kim19_side kim19_xn4_x kim19_xn4_xn vload 0 xk_xorxnor2_kim19_1
 
+* xk_xor2tg_1
+xxor2tg_da xor2tg_da ina xor2tg_drv 0 sg13g2_buf_2
+xxor2tg_db xor2tg_db inb xor2tg_drv 0 sg13g2_buf_2
+vxor2tg_ia xor2tg_da xor2tg_a 0
+vxor2tg_ib xor2tg_db xor2tg_b 0
+xxor2tg xor2tg_a xor2tg_b xor2tg_x xor2tg_vdd 0 xk_xor2tg_1
+* B low loads more: P2 then joins each load's A to its own X
+xxor2tg_x1 xor2tg_x xor2tg_side xor2tg_x1_x vload 0 xk_xor2tg_1
+xxor2tg_x2 xor2tg_x xor2tg_side xor2tg_x2_x vload 0 xk_xor2tg_1
+xxor2tg_x3 xor2tg_x xor2tg_side xor2tg_x3_x vload 0 xk_xor2tg_1
+xxor2tg_x4 xor2tg_x xor2tg_side xor2tg_x4_x vload 0 xk_xor2tg_1
+
 * sg13g2_xor2_1
 xkit_xor2_da kit_xor2_da ina kit_xor2_drv 0 sg13g2_buf_2
 xkit_xor2_db kit_xor2_db inb kit_xor2_drv 0 sg13g2_buf_2
@@ -128,13 +143,13 @@ xkit_xor2_x3 kit_xor2_x3_x kit_xor2_x kit_xor2_side vload 0 sg13g2_xor2_1
 xkit_xor2_x4 kit_xor2_x4_x kit_xor2_x kit_xor2_side vload 0 sg13g2_xor2_1
 
 .control
-set cells = ( kim22 xor2 kit_xor2 kk14 kn17 kim19 )
-set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn )
-set owners = ( kim22 kim22 xor2 kit_xor2 kk14 kk14 kn17 kn17 kim19 kim19 )
+set cells = ( kim22 xor2 kit_xor2 kk14 kn17 kim19 xor2tg )
+set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn xor2tg_x )
+set owners = ( kim22 kim22 xor2 kit_xor2 kk14 kk14 kn17 kn17 kim19 kim19 xor2tg )
 set x_senses = ( rise fall rise fall rise fall rise fall )
 set xn_senses = ( fall rise fall rise fall rise fall rise )
 * 1 for an XNOR output
-set inverted = ( 0 1 0 0 0 1 0 1 0 1 )
+set inverted = ( 0 1 0 0 0 1 0 1 0 1 0 )
 set pins = ( a b a b b a b a )
 set pin_senses = ( rise rise fall fall rise rise fall fall )
 
@@ -148,6 +163,7 @@ while pass < 2
     alterparam kk14_side = 1
     alterparam kn17_side = 0
     alterparam kim19_side = 0
+    alterparam xor2tg_side = 1
     reset
   end
   tran 20p 16.5n
@@ -160,7 +176,7 @@ while pass < 2
 
   * delays, each the mean of the four arcs that move the output that way
   let j = 1
-  while j <= 10
+  while j <= 11
     set out = $outputs[$&j]
     set owner = $owners[$&j]
     if $inverted[$&j] = 1

@@ -80,6 +80,16 @@ xxor2_x2 xor2_x vload xor2_x2_x vload 0 xk_xor2_1
 xxor2_x3 xor2_x vload xor2_x3_x vload 0 xk_xor2_1
 xxor2_x4 xor2_x vload xor2_x4_x vload 0 xk_xor2_1
 
+* xk_xor2tg_1
+xxor2tg_da xor2tg_a ina vdrv 0 sg13g2_buf_2
+xxor2tg_db xor2tg_b inb vdrv 0 sg13g2_buf_2
+xxor2tg xor2tg_a xor2tg_b xor2tg_x vdd 0 xk_xor2tg_1
+* load B held low, the heavier state: P2 then joins each load's A to its own X
+xxor2tg_x1 xor2tg_x 0 xor2tg_x1_x vload 0 xk_xor2tg_1
+xxor2tg_x2 xor2tg_x 0 xor2tg_x2_x vload 0 xk_xor2tg_1
+xxor2tg_x3 xor2tg_x 0 xor2tg_x3_x vload 0 xk_xor2tg_1
+xxor2tg_x4 xor2tg_x 0 xor2tg_x4_x vload 0 xk_xor2tg_1
+
 * sg13g2_xor2_1, the reference
 xkit_xor2_da kit_xor2_a ina vdrv 0 sg13g2_buf_2
 xkit_xor2_db kit_xor2_b inb vdrv 0 sg13g2_buf_2
@@ -91,9 +101,9 @@ xkit_xor2_x3 kit_xor2_x3_x kit_xor2_x vload vload 0 sg13g2_xor2_1
 xkit_xor2_x4 kit_xor2_x4_x kit_xor2_x vload vload 0 sg13g2_xor2_1
 
 .control
-set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn )
+set outputs = ( kim22_x kim22_xn xor2_x kit_xor2_x kk14_x kk14_xn kn17_x kn17_xn kim19_x kim19_xn xor2tg_x )
 * 1 for an XNOR output
-set inverted = ( 0 1 0 0 0 1 0 1 0 1 )
+set inverted = ( 0 1 0 0 0 1 0 1 0 1 0 )
 
 * levels 2 ns after each edge's midpoint
 tran 20p 20.1n
@@ -101,7 +111,7 @@ let supply = v(vdd)[0]
 let equal = vector(4)
 let unequal = vector(4)
 let k = 1
-while k <= 10
+while k <= 11
   set out = $outputs[$&k]
   let n = 0
   while n < 4
@@ -130,7 +140,7 @@ let supply = v(vdd)[0]
 let equal = vector(2)
 let unequal = vector(2)
 let k = 1
-while k <= 10
+while k <= 11
   set out = $outputs[$&k]
   let level = v($out)
   let equal[0] = level[0]

@@ -7,7 +7,7 @@ import pytest
 from xorkit import ROOT, catalog, lef, pcells, rules as rule_table
 
 BUILT = ["xk_fill_1", "xk_inv_4", "xk_xorxnor2_kim22_1", "xk_xor2_1", "xk_xorxnor2_kk14_1",
-         "xk_xorxnor2_kn17_1", "xk_xorxnor2_kim19_1"]
+         "xk_xorxnor2_kn17_1", "xk_xorxnor2_kim19_1", "xk_xor2tg_1", "xk_buf_4"]
 
 
 def generator(name):

@@ -21,7 +21,11 @@ DRIVES = [
     ("xk_xorxnor2_kn17_1", "XN", "sg13g2_inv_1"),
     ("xk_xorxnor2_kim19_1", "X", "sg13g2_inv_1"),
     ("xk_xorxnor2_kim19_1", "XN", "sg13g2_inv_1"),
+    ("xk_xor2tg_1", "X", "sg13g2_inv_1"),
+    ("xk_buf_4", "X", "sg13g2_buf_4"),
 ]
+# output pin of each reference cell
+REFERENCE_PINS = {"sg13g2_inv_1": "Y", "sg13g2_inv_4": "Y", "sg13g2_buf_4": "X"}
 KINDS = ["rise_transition", "fall_transition"]
 
 
@@ -56,7 +60,7 @@ def drive(library, cell, output, kind):
     for cell, output, reference in DRIVES for kind in KINDS])
 def test_drive_meets_the_kit_cell(cell, output, reference, kind):
     ours = drive(verilog.read_library(ROOT / "lib" / f"xorkit_{CORNER}.lib"), cell, output, kind)
-    theirs = drive(kit_cell(reference), reference, "Y", kind)
+    theirs = drive(kit_cell(reference), reference, REFERENCE_PINS[reference], kind)
     print(f"{cell}/{output} {kind}: {ours:.3f} kohm against {reference} {theirs:.3f} kohm")
     assert ours <= theirs
 

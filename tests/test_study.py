@@ -32,7 +32,8 @@ def test_the_table_ranks_by_the_slowest_case(tmp_path):
     text = text.replace("toggle_kim22_xn_a_b0,typ_1p20V_25C,1.0", "toggle_kim22_xn_a_b0,typ_1p20V_25C,0.5")
     values = study.read_values(write(tmp_path, text))
     areas = {"xk_xorxnor2_kim22_1": 61.69, "xk_xor2_1": 87.09, "sg13g2_xor2_1": 14.5152,
-             "xk_xorxnor2_kk14_1": 43.55, "xk_xorxnor2_kn17_1": 47.17, "xk_xorxnor2_kim19_1": 43.55}
+             "xk_xorxnor2_kk14_1": 43.55, "xk_xorxnor2_kn17_1": 47.17, "xk_xorxnor2_kim19_1": 43.55,
+             "xk_xor2tg_1": 36.29}
     table = study.rows(values, areas)
     assert table[0][0] == "sg13g2_xor2_1" and table[-1][0] == "xk_xorxnor2_kim22_1"
     assert table[0][1] == "2" and table[-1][1] == "0.5"

@@ -135,3 +135,31 @@ module xk_xorxnor2_kim19_1 (A, B, X, XN, VDD, VSS);
     ifnone (B => XN) = (0.7630, 0.2587);
   endspecify
 endmodule
+
+module xk_xor2tg_1 (A, B, X, VDD, VSS);
+  input A;
+  input B;
+  output X;
+  inout VDD;
+  inout VSS;
+  assign X = A ^ B;
+  specify
+    if (B == 1'b0) (A +=> X) = (0.1169, 0.0857);
+    if (B == 1'b1) (A -=> X) = (0.0905, 0.1021);
+    ifnone (A => X) = (0.1169, 0.1021);
+    if (A == 1'b0) (B +=> X) = (0.0633, 0.0663);
+    if (A == 1'b1) (B -=> X) = (0.1138, 0.0952);
+    ifnone (B => X) = (0.1138, 0.0952);
+  endspecify
+endmodule
+
+module xk_buf_4 (A, X, VDD, VSS);
+  input A;
+  output X;
+  inout VDD;
+  inout VSS;
+  assign X = A;
+  specify
+    (A +=> X) = (0.1206, 0.1116);
+  endspecify
+endmodule

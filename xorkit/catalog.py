@@ -39,6 +39,9 @@ CELLS = {
     "xk_xorxnor2_kim19_1": CellInfo("xk_xorxnor2_kim19_1", ["A", "B"], ["X", "XN"],
                                     {"X": "A ^ B", "XN": "~(A ^ B)"},
                                     max_capacitance={"X": 0.0234}, driven_from={"XN": "X"}),
+    "xk_xor2tg_1": CellInfo("xk_xor2tg_1", ["A", "B"], ["X"], {"X": "A ^ B"},
+                            max_capacitance={"X": 0.0234}, pass_driven=("X",)),
+    "xk_buf_4": CellInfo("xk_buf_4", ["A"], ["X"], {"X": "A"}),
 }
 
 

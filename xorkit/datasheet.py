@@ -25,6 +25,9 @@ DESCRIPTIONS = {
                           "\"Implementation of a High Performance XOR-XNOR Circuit\", with both outputs.",
     "xk_xorxnor2_kim19_1": "The 8-transistor XOR-XNOR of Kim 2019, as recovered from section 2.3 of "
                            "\"Implementation of a High Performance XOR-XNOR Circuit\", with both outputs.",
+    "xk_xor2tg_1": "The six-transistor transmission-gate XOR of \"Investigation on Power, Delay and Area "
+                   "optimization of XOR Gate\" (section 2.4), in its textbook form, sized for X1.",
+    "xk_buf_4": "A two-stage buffer with an X4 output stage.",
 }
 
 NOTES = {
@@ -65,6 +68,13 @@ NOTES = {
         "gives and is not resized for it.",
         "XN is driven from X, so the XN tables hold X at its max_capacitance of 23.4 fF and bound "
         "XN's delay from above.",
+    ],
+    "xk_xor2tg_1": [
+        "X is passed from B through P3 and N3 when A is 0 and from A through P2 when B is 0, so the "
+        "drive of X and its delay depend on the cell that drives A and B, and that driver carries the "
+        "load on X. X has a max_capacitance of 23.4 fF, and the top of each input's capacitance range "
+        "is its charge with that load on X, so X cannot drive A or B of another such cell within that "
+        "limit. Put a buffer between them.",
     ],
 }
 

@@ -19,6 +19,7 @@ ROWS = [
     ("xk_xorxnor2_kk14_1", "kk14", "kk14", ["x", "xn"]),
     ("xk_xorxnor2_kn17_1", "kn17", "kn17", ["x", "xn"]),
     ("xk_xorxnor2_kim19_1", "kim19", "kim19", ["x", "xn"]),
+    ("xk_xor2tg_1", "xor2tg", "xor2tg", ["x"]),
     ("xk_xor2_1", "xor2", "xor2", ["x"]),
     ("sg13g2_xor2_1", "kit_xor2", "kitxor2", ["x"]),
 ]

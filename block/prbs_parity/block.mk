@@ -8,7 +8,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_NAME)/base
 BLOCK_SIM := $(BLOCK_WORK)/sim
 BLOCK_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BLOCK_VIEWS := lef/xorkit.lef lef/xorkit_site.lef \
-  $(foreach cell,xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1 xk_xorxnor2_kk14_1 xk_xorxnor2_kn17_1 xk_xorxnor2_kim19_1,build/gds/$(cell).gds) \
+  $(foreach cell,xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1 xk_xorxnor2_kk14_1 xk_xorxnor2_kn17_1 xk_xorxnor2_kim19_1 xk_xor2tg_1 xk_buf_4,build/gds/$(cell).gds) \
   $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,build/lib/xorkit_$(corner).lib)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 

@@ -2,7 +2,7 @@
 
 XORKIT_BLOCK := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 XORKIT_ROOT := $(abspath $(XORKIT_BLOCK)/../..)
-XORKIT_ROW_CELLS := xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1 xk_xorxnor2_kk14_1 xk_xorxnor2_kn17_1 xk_xorxnor2_kim19_1
+XORKIT_ROW_CELLS := xk_fill_1 xk_inv_4 xk_xorxnor2_kim22_1 xk_xor2_1 xk_xorxnor2_kk14_1 xk_xorxnor2_kn17_1 xk_xorxnor2_kim19_1 xk_xor2tg_1 xk_buf_4
 
 export DESIGN_NAME = prbs_parity
 export DESIGN_NICKNAME = prbs_parity

@@ -8,7 +8,8 @@ module prbs_parity (
   output parity_xor2_n,
   output parity_kk14_n,
   output parity_kn17_n,
-  output parity_kim19_n
+  output parity_kim19_n,
+  output parity_xor2tg_n
 );
 
   wire       reset_n;
@@ -21,27 +22,33 @@ module prbs_parity (
   wire [1:0] kim22_level2;
   wire [1:0] kim22_level2_restored;
   wire       kim22_parity;
-  wire       kim22_parity_q;
+  wire       kim22_parity_qn;
   wire [3:0] kk14_level1;
   wire [3:0] kk14_level1_restored;
   wire [1:0] kk14_level2;
   wire [1:0] kk14_level2_restored;
   wire       kk14_parity;
-  wire       kk14_parity_q;
+  wire       kk14_parity_qn;
   wire [3:0] kn17_level1;
   wire [1:0] kn17_level2;
   wire       kn17_parity;
-  wire       kn17_parity_q;
+  wire       kn17_parity_qn;
   wire [3:0] kim19_level1;
   wire [3:0] kim19_level1_restored;
   wire [1:0] kim19_level2;
   wire [1:0] kim19_level2_restored;
   wire       kim19_parity;
-  wire       kim19_parity_q;
+  wire       kim19_parity_qn;
+  wire [3:0] xor2tg_level1;
+  wire [3:0] xor2tg_level1_restored;
+  wire [1:0] xor2tg_level2;
+  wire [1:0] xor2tg_level2_restored;
+  wire       xor2tg_parity;
+  wire       xor2tg_parity_qn;
   wire [3:0] xor2_level1;
   wire [1:0] xor2_level2;
   wire       xor2_parity;
-  wire       xor2_parity_q;
+  wire       xor2_parity_qn;
 
   // reset driver
   xk_inv_4 reset_driver (.A(rst), .Y(reset_n));
@@ -142,18 +149,36 @@ module prbs_parity (
   sg13g2_buf_1 kim19_restore_5 (.A(kim19_level2[1]), .X(kim19_level2_restored[1]));
   xk_xorxnor2_kim19_1 kim19_tree_6 (.A(kim19_level2_restored[0]), .B(kim19_level2_restored[1]), .X(kim19_parity), .XN());
 
+  // parity tree of xk_xor2tg_1
+  // X is pass-driven, so a kit buffer restores it between levels.
+  xk_xor2tg_1 xor2tg_tree_0 (.A(state_tree[0]), .B(state_tree[1]), .X(xor2tg_level1[0]));
+  xk_xor2tg_1 xor2tg_tree_1 (.A(state_tree[2]), .B(state_tree[3]), .X(xor2tg_level1[1]));
+  xk_xor2tg_1 xor2tg_tree_2 (.A(state_tree[4]), .B(state_tree[5]), .X(xor2tg_level1[2]));
+  xk_xor2tg_1 xor2tg_tree_3 (.A(state_tree[6]), .B(feedback_tree), .X(xor2tg_level1[3]));
+  sg13g2_buf_1 xor2tg_restore_0 (.A(xor2tg_level1[0]), .X(xor2tg_level1_restored[0]));
+  sg13g2_buf_1 xor2tg_restore_1 (.A(xor2tg_level1[1]), .X(xor2tg_level1_restored[1]));
+  sg13g2_buf_1 xor2tg_restore_2 (.A(xor2tg_level1[2]), .X(xor2tg_level1_restored[2]));
+  sg13g2_buf_1 xor2tg_restore_3 (.A(xor2tg_level1[3]), .X(xor2tg_level1_restored[3]));
+  xk_xor2tg_1 xor2tg_tree_4 (.A(xor2tg_level1_restored[0]), .B(xor2tg_level1_restored[1]), .X(xor2tg_level2[0]));
+  xk_xor2tg_1 xor2tg_tree_5 (.A(xor2tg_level1_restored[2]), .B(xor2tg_level1_restored[3]), .X(xor2tg_level2[1]));
+  sg13g2_buf_1 xor2tg_restore_4 (.A(xor2tg_level2[0]), .X(xor2tg_level2_restored[0]));
+  sg13g2_buf_1 xor2tg_restore_5 (.A(xor2tg_level2[1]), .X(xor2tg_level2_restored[1]));
+  xk_xor2tg_1 xor2tg_tree_6 (.A(xor2tg_level2_restored[0]), .B(xor2tg_level2_restored[1]), .X(xor2tg_parity));
+
   // parity registers and output drivers
-  // xk_inv_4 stands in for the output buffer, so every parity port carries the inverted parity.
-  sg13g2_dfrbp_1 kim22_parity_reg (.CLK(clk), .D(kim22_parity), .RESET_B(reset_n), .Q(kim22_parity_q), .Q_N());
-  sg13g2_dfrbp_1 xor2_parity_reg (.CLK(clk), .D(xor2_parity), .RESET_B(reset_n), .Q(xor2_parity_q), .Q_N());
-  sg13g2_dfrbp_1 kk14_parity_reg (.CLK(clk), .D(kk14_parity), .RESET_B(reset_n), .Q(kk14_parity_q), .Q_N());
-  sg13g2_dfrbp_1 kn17_parity_reg (.CLK(clk), .D(kn17_parity), .RESET_B(reset_n), .Q(kn17_parity_q), .Q_N());
-  sg13g2_dfrbp_1 kim19_parity_reg (.CLK(clk), .D(kim19_parity), .RESET_B(reset_n), .Q(kim19_parity_q), .Q_N());
-  xk_inv_4 kim22_parity_driver (.A(kim22_parity_q), .Y(parity_kim22_n));
-  xk_inv_4 xor2_parity_driver (.A(xor2_parity_q), .Y(parity_xor2_n));
-  xk_inv_4 kk14_parity_driver (.A(kk14_parity_q), .Y(parity_kk14_n));
-  xk_inv_4 kn17_parity_driver (.A(kn17_parity_q), .Y(parity_kn17_n));
-  xk_inv_4 kim19_parity_driver (.A(kim19_parity_q), .Y(parity_kim19_n));
+  // Each parity port carries the inverted parity, taken from the flip-flop's Q_N.
+  sg13g2_dfrbp_1 kim22_parity_reg (.CLK(clk), .D(kim22_parity), .RESET_B(reset_n), .Q(), .Q_N(kim22_parity_qn));
+  sg13g2_dfrbp_1 xor2_parity_reg (.CLK(clk), .D(xor2_parity), .RESET_B(reset_n), .Q(), .Q_N(xor2_parity_qn));
+  sg13g2_dfrbp_1 kk14_parity_reg (.CLK(clk), .D(kk14_parity), .RESET_B(reset_n), .Q(), .Q_N(kk14_parity_qn));
+  sg13g2_dfrbp_1 kn17_parity_reg (.CLK(clk), .D(kn17_parity), .RESET_B(reset_n), .Q(), .Q_N(kn17_parity_qn));
+  sg13g2_dfrbp_1 kim19_parity_reg (.CLK(clk), .D(kim19_parity), .RESET_B(reset_n), .Q(), .Q_N(kim19_parity_qn));
+  sg13g2_dfrbp_1 xor2tg_parity_reg (.CLK(clk), .D(xor2tg_parity), .RESET_B(reset_n), .Q(), .Q_N(xor2tg_parity_qn));
+  xk_buf_4 kim22_parity_driver (.A(kim22_parity_qn), .X(parity_kim22_n));
+  xk_buf_4 xor2_parity_driver (.A(xor2_parity_qn), .X(parity_xor2_n));
+  xk_buf_4 kk14_parity_driver (.A(kk14_parity_qn), .X(parity_kk14_n));
+  xk_buf_4 kn17_parity_driver (.A(kn17_parity_qn), .X(parity_kn17_n));
+  xk_buf_4 kim19_parity_driver (.A(kim19_parity_qn), .X(parity_kim19_n));
+  xk_buf_4 xor2tg_parity_driver (.A(xor2tg_parity_qn), .X(parity_xor2tg_n));
 
   // fill cells
   (* keep *) xk_fill_1 fill_0 ();

@@ -14,6 +14,7 @@ module tb_prbs_parity;
   wire parity_kk14_n;
   wire parity_kn17_n;
   wire parity_kim19_n;
+  wire parity_xor2tg_n;
 
   prbs_parity dut (
     .clk(clk),
@@ -23,7 +24,8 @@ module tb_prbs_parity;
     .parity_xor2_n(parity_xor2_n),
     .parity_kk14_n(parity_kk14_n),
     .parity_kn17_n(parity_kn17_n),
-    .parity_kim19_n(parity_kim19_n)
+    .parity_kim19_n(parity_kim19_n),
+    .parity_xor2tg_n(parity_xor2tg_n)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -34,7 +36,7 @@ module tb_prbs_parity;
   wire       feedback = dut.feedback_gate.XN;
   // the inverted parity at the XN output of each dual-output tree's last cell
   wire [3:0] tree_xn = {dut.kim19_tree_6.XN, dut.kn17_tree_6.XN, dut.kk14_tree_6.XN, dut.kim22_tree_6.XN};
-  wire [4:0] ports = {parity_kim19_n, parity_kn17_n, parity_kk14_n, parity_xor2_n, parity_kim22_n};
+  wire [5:0] ports = {parity_xor2tg_n, parity_kim19_n, parity_kn17_n, parity_kk14_n, parity_xor2_n, parity_kim22_n};
 
   integer errors = 0;
   integer cycle;
@@ -64,7 +66,7 @@ module tb_prbs_parity;
     $display("tb_prbs_parity: reset for 3 cycles");
     repeat (3) @(negedge clk);
     if (state !== 7'b0) fail("state not cleared by reset");
-    if (ports !== 5'b11111) fail("parity ports not 1 in reset");
+    if (ports !== 6'b111111) fail("parity ports not 1 in reset");
     rst = 1'b0;
     model = 7'b0;
     parity_valid = 1'b0;
@@ -77,13 +79,14 @@ module tb_prbs_parity;
       model_feedback = ~(model[6] ^ model[5]);
       if (feedback !== model_feedback) fail("feedback is not XNOR of stages 7 and 6");
 
-      // xk_inv_4 inverts each registered parity on its way out
+      // each port carries the inverted registered parity
       if (parity_valid) begin
         if (parity_kim22_n !== ~parity_expected) fail("kim22 tree parity wrong");
         if (parity_xor2_n !== ~parity_expected) fail("xor2 tree parity wrong");
         if (parity_kk14_n !== ~parity_expected) fail("kk14 tree parity wrong");
         if (parity_kn17_n !== ~parity_expected) fail("kn17 tree parity wrong");
         if (parity_kim19_n !== ~parity_expected) fail("kim19 tree parity wrong");
+        if (parity_xor2tg_n !== ~parity_expected) fail("xor2tg tree parity wrong");
       end
       parity_expected = ^{state, feedback};
 

@@ -1,0 +1,224 @@
+"""xk_xor2tg_1 layout"""
+
+from xorkit import ROOT
+from xorkit.layout import CellBuilder, CheckedMetal2, gap, main, schematic_devices
+from xorkit.switch import read_netlist
+
+NAME = "xk_xor2tg_1"
+
+# fingers left to right as (device, gate, gate contact side) between diffusion nets
+NMOS = [("N1", "A", "up"), ("N2", "B", "down"), ("N3", "AN", "up")]
+NMOS_DIFFUSIONS = ["VSS", "AN", "X|X", "B"]
+PMOS = [("P1", "A", "up"), ("P2", "B", "up"), ("P3", "A", "up")]
+PMOS_DIFFUSIONS = ["VDD", "AN|A", "X", "B"]
+
+# places of columns and fingers in walk order
+NMOS_PLACES = [0, 1, 2, 3, 4, 6, 7, 8]
+PMOS_PLACES = [0, 1, 2, 4, 5, 6, 7, 8]
+
+# Metal2 lanes over the VDD rail
+LANES = {0: "A", 2: "AN", 6: "X", 8: "B"}
+
+
+def walk(stack, diffusions, places):
+    """Place of each column and finger: {place: ("column", index, net) or ("finger", index, gate)}."""
+    order = []
+    for index, net in enumerate(diffusions):
+        if index > 0:
+            order.append(("finger", index - 1, stack[index - 1][1]))
+        for side in net.split("|"):
+            order.append(("column", None, side))
+    if len(order) != len(places):
+        raise ValueError(f"{NAME}: {len(places)} places for {len(order)} columns and fingers")
+    found, column = {}, 0
+    for place, (kind, index, net) in zip(places, order):
+        if kind == "column":
+            index, column = column, column + 1
+        found[place] = (kind, index, net)
+    return found
+
+
+def finger_widths(kind, stack, diffusions):
+    """Finger widths from the schematic, once each finger's nets and each device's finger
+    count agree with it."""
+    devices = schematic_devices(NAME)
+    circuit = {d.name: d for d in read_netlist(ROOT / "cells" / NAME / f"{NAME}.spice", NAME).devices}
+    for index, (name, gate, _) in enumerate(stack):
+        device = circuit[name]
+        sides = {diffusions[index].split("|")[-1], diffusions[index + 1].split("|")[0]}
+        if device.kind != kind or device.gate != gate or sides != {device.drain, device.source}:
+            raise ValueError(f"{NAME}: a finger of {name} joins {'/'.join(sorted(sides))} under {gate}, "
+                             f"not {device.drain}/{device.source} under {device.gate}")
+    for name in {name for name, _, _ in stack}:
+        count = sum(1 for other, _, _ in stack if other == name)
+        if count != devices[name][2]:
+            raise ValueError(f"{NAME}: {name} has {count} fingers, ng={devices[name][2]} in the schematic")
+    drawn = {name for name, _, _ in NMOS + PMOS}
+    if drawn != set(circuit):
+        raise ValueError(f"{NAME}: the layout draws {sorted(drawn)}, the schematic has {sorted(circuit)}")
+    return [devices[name][1] for name, _, _ in stack]
+
+
+def build():
+    cell = CellBuilder(NAME)
+    rules, frame = cell.rules, cell.frame
+    m1, via, m2 = rules.metal1, rules.via1, rules.metal2
+    snap = rules.snap
+    strip, reach = cell.strip_width, cell.via_reach
+    half = m1.width / 2
+    rail_half = rules.rail.width / 2
+    metal2 = CheckedMetal2(cell)
+
+    # plans
+    options = {}
+    for kind, stack, diffusions in (("nmos", NMOS, NMOS_DIFFUSIONS), ("pmos", PMOS, PMOS_DIFFUSIONS)):
+        options[kind] = {"widths": finger_widths(kind, stack, diffusions), "pads": [p for _, _, p in stack],
+                         "devices": [d for d, _, _ in stack]}
+    # The B bar under the NMOS stack runs beside the VSS rail for over 1 um, so it keeps M1.e.
+    pad_metal_reach = rules.gate.contact_activ_space + rules.contact.size + m1.endcap
+    options["nmos"]["bottom"] = snap(rail_half + m1.wide_space + pad_metal_reach)
+    options["nmos"]["clear"] = ["down"]
+    n_gates, p_gates = [g for _, g, _ in NMOS], [g for _, g, _ in PMOS]
+    n_places = walk(NMOS, NMOS_DIFFUSIONS, NMOS_PLACES)
+    p_places = walk(PMOS, PMOS_DIFFUSIONS, PMOS_PLACES)
+
+    # One place is the tightest column to finger pitch, and two places hold a Metal2 lane.
+    trial = cell.plan("pmos", p_gates, PMOS_DIFFUSIONS, **options["pmos"])
+    step = round(trial.finger_centre(0) - trial.column_x(0), 4)
+    lane_pitch = max(2 * metal2.half + m2.space, via.size + via.space)
+    if 2 * step < lane_pitch - 1e-9:
+        raise ValueError(f"{NAME}: lanes two steps apart ({2 * step} um) are under the Metal2 pitch")
+    first = max(trial.column_x(0), cell.plan("nmos", n_gates, NMOS_DIFFUSIONS, **options["nmos"]).column_x(0))
+    plans = []
+    for kind, gates, diffusions, places in (("nmos", n_gates, NMOS_DIFFUSIONS, NMOS_PLACES),
+                                            ("pmos", p_gates, PMOS_DIFFUSIONS, PMOS_PLACES)):
+        centres = [round(first + step * p, 4) for p in places]
+        plans.append(cell.plan(kind, gates, diffusions, centres=centres, **options[kind]))
+    cell.fit(*plans)
+    length = step * max(PMOS_PLACES + NMOS_PLACES)
+    origin = snap((cell.width - length) / 2)
+
+    def x(place):
+        return round(origin + step * place, 4)
+
+    nmos = cell.stack("nmos", n_gates, NMOS_DIFFUSIONS, centres=[x(p) for p in NMOS_PLACES], **options["nmos"])
+    pmos = cell.stack("pmos", p_gates, PMOS_DIFFUSIONS, centres=[x(p) for p in PMOS_PLACES], **options["pmos"])
+
+    def column(placed, places, place, net):
+        kind, index, name = places[place]
+        if kind != "column" or name != net:
+            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a column of {net}")
+        return placed.column(index)
+
+    def pad(placed, places, place, net):
+        kind, index, name = places[place]
+        if kind != "finger" or name != net:
+            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a gate of {net}")
+        return placed.pad(index)
+
+    def apart(a, b, what):
+        if gap(a, b) < m1.space - 1e-6:
+            raise ValueError(f"{NAME}: {what} come {gap(a, b):.3f} um apart, under M1.b")
+
+    vias = {place: [] for place in LANES}
+
+    # supplies
+    cell.source_ties(nmos, pmos)
+
+    # A from N1 to its lane
+    n1 = pad(nmos, n_places, 1, "A")
+    a_jog = (round(x(0) - strip / 2, 4), n1[1], n1[2], round(n1[1] + 2 * reach, 4))
+    cell.metal1(*a_jog)
+    vias[0].append(round(n1[1] + reach, 4))
+
+    # AN track over the NMOS stack
+    n3 = pad(nmos, n_places, 7, "AN")
+    an_track = snap(max(n1[3], a_jog[3]) + m1.space)
+    an_track = (an_track, round(an_track + strip, 4))
+    if an_track[1] > frame.row - rail_half - m1.wide_space + 1e-9:
+        raise ValueError(f"{NAME}: the AN track meets the VDD rail")
+    cell.metal1(x(2) - reach, an_track[0], x(7) + half, an_track[1])
+    cell.vertical(x(7), n3[1], an_track[1])
+    vias[2].append(round((an_track[0] + an_track[1]) / 2, 4))
+
+    # NMOS column landings
+    for place in (2, 6, 8):
+        centre, _, top = column(nmos, n_places, place, LANES[place])
+        cell.landing(centre, round(top - reach, 4))
+        vias[place].append(round(top - reach, 4))
+
+    # X across the NMOS break
+    # The bar is as tall as the landing on the N3 drain, which leaves no notch under M1.b.
+    _, _, x_top = column(nmos, n_places, 6, "X")
+    cell.metal1(x(4), round(x_top - 2 * reach, 4), x(6), x_top)
+
+    # B bar under the NMOS stack
+    n2 = pad(nmos, n_places, 3, "B")
+    _, b_bottom, _ = column(nmos, n_places, 8, "B")
+    b_bar = (n2[0], n2[1], round(x(8) + half, 4), n2[3])
+    cell.metal1(*b_bar)
+    cell.vertical(x(8), n2[1], round(b_bottom + m1.width, 4))
+    for place in (2, 4, 6):
+        _, bottom, _ = nmos.column(n_places[place][1])
+        if bottom - b_bar[3] < m1.space - 1e-6:
+            raise ValueError(f"{NAME}: the NMOS column at place {place} comes within M1.b of the B bar")
+
+    # X pin on the N2 drain
+    _, x_low, x_high = column(nmos, n_places, 4, "X")
+    x_pin = (round(x(4) - strip / 2, 4), x_low, round(x(4) + strip / 2, 4), x_high)
+    cell.metal1(*x_pin)
+
+    # PMOS column landings
+    for place in (2, 6, 8):
+        centre, bottom, _ = column(pmos, p_places, place, LANES[place])
+        cell.landing(centre, round(bottom + reach, 4))
+        vias[place].append(round(bottom + reach, 4))
+
+    # B from P2 to its lane
+    p1 = pad(pmos, p_places, 1, "A")
+    p2 = pad(pmos, p_places, 5, "B")
+    p3 = pad(pmos, p_places, 7, "A")
+    pad_y = round((p2[1] + p2[3]) / 2, 4)
+    b_via = round(p3[0] - m1.space - strip / 2, 4)
+    b_pad = (p2[0], round(pad_y - reach, 4), round(b_via + strip / 2, 4), round(pad_y + reach, 4))
+    if (b_pad[2] - b_pad[0]) * (b_pad[3] - b_pad[1]) < m1.min_area - 1e-9:
+        raise ValueError(f"{NAME}: P2's gate contact Metal1 is under M1.d")
+    cell.metal1(*b_pad)
+    metal2.cut(b_via, pad_y)
+    metal2.box("B", b_via - metal2.reach, pad_y - metal2.half, x(8) + metal2.half, pad_y + metal2.half)
+
+    # A track over the PMOS stack
+    a_track = snap(max(p1[3], b_pad[3]) + m1.space)
+    a_track = (a_track, round(a_track + strip, 4))
+    if a_track[1] > frame.height - rail_half - m1.wide_space + 1e-9:
+        raise ValueError(f"{NAME}: the A track meets the upper VSS rail")
+    cell.metal1(x(0) - reach, a_track[0], x(7) + half, a_track[1])
+    cell.vertical(x(1), p1[1], a_track[1])
+    cell.vertical(x(7), p3[1], a_track[1])
+    vias[0].append(round((a_track[0] + a_track[1]) / 2, 4))
+
+    # A pin on the P2 source
+    _, a_low, _ = column(pmos, p_places, 4, "A")
+    a_pin = (round(p2[0] - m1.space - strip, 4), a_low, round(p2[0] - m1.space, 4), a_track[1])
+    if a_pin[2] < x(4) - half + 1e-9:
+        raise ValueError(f"{NAME}: the A riser leaves the P2 source column")
+    an_landing = (x(2) - strip / 2, a_low, x(2) + strip / 2, round(a_low + 2 * reach, 4))
+    apart(a_pin, an_landing, "the A riser and the AN landing")
+    apart(a_pin, b_pad, "the A riser and P2's gate contact")
+    cell.metal1(*a_pin)
+
+    # lanes
+    tops = {8: pad_y + metal2.half}
+    for place, net in LANES.items():
+        metal2.strap(net, x(place), vias[place], top=tops.get(place))
+    metal2.verify()
+
+    # pins
+    cell.pin("A", *a_pin)
+    cell.pin("B", *b_bar)
+    cell.pin("X", *x_pin)
+    return cell
+
+
+if __name__ == "__main__":
+    main(build)

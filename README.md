@@ -52,6 +52,8 @@ The Python packages (klayout, numpy, pytest) come from the registry into `.venv`
 | xk_xorxnor2_kk14_1 | X = A ^ B, XN = !(A ^ B); X a degraded high at AB = 01, XN weaker than X1 falling | 12 | 43.546 | arcs and swing rows open in `signoff/pending` |
 | xk_xorxnor2_kn17_1 | X = A ^ B, XN = !(A ^ B), X1 | 13 | 47.174 | arcs rows open in `signoff/pending` |
 | xk_xorxnor2_kim19_1 | X = A ^ B, XN = !(A ^ B); X weaker than X1 falling | 12 | 43.546 | arcs and swing rows open in `signoff/pending` |
+| xk_xor2tg_1 | X = A ^ B, X1 | 10 | 36.288 | see `signoff/pending` |
+| xk_buf_4 | X = A, X4 | 10 | 36.288 | see `signoff/pending` |
 
 Ports are listed as inputs, outputs, VDD, VSS in the schematic, the LEF and the
 Verilog. The areas are the `area_um2` figures of the signoff run. Every other cell of the
@@ -188,7 +190,7 @@ Three rules in the characteriser follow from the catalog's `max_capacitance`,
 
 | Rule | Cells |
 | --- | --- |
-| A pass-driven output has a max_capacitance, a load of the grid. | X of xk_xorxnor2_kim22_1 and xk_xorxnor2_kk14_1, XN of xk_xorxnor2_kn17_1: 0.0234 pF |
+| A pass-driven output has a max_capacitance, a load of the grid. | X of xk_xorxnor2_kim22_1, xk_xorxnor2_kk14_1 and xk_xor2tg_1, XN of xk_xorxnor2_kn17_1: 0.0234 pF |
 | An output driven from another output's node is characterised with that output at its max_capacitance, which bounds its delay from above. | XN with 23.4 fF on X (kim22, kk14, kim19), X with 23.4 fF on XN (kn17) |
 | The top of each input's capacitance range is its charge with every pass-driven output at its max_capacitance. The capacitance itself is the pin's own. | A of xk_xorxnor2_kim22_1: 19.6 fF, range top 47.1 fF (typical) |
 
@@ -264,11 +266,14 @@ run of commit f45d9f6) in `doc/frames.rst`. `doc/study.rst` discusses the result
 
 `make block` runs OpenROAD-flow-scripts on `block/prbs_parity` (a PRBS7 generator feeding
 one 8-input parity tree of each of xk_xorxnor2_kim22_1, xk_xor2_1, xk_xorxnor2_kk14_1,
-xk_xorxnor2_kn17_1 and xk_xorxnor2_kim19_1) from Verilog to the final GDS, with the results
-in `build/block/`. A kit sg13g2_buf_4 drives the trees from each state bit and from the
-feedback. A kit sg13g2_buf_1 restores each X of the first two levels of the
-xk_xorxnor2_kim22_1 and xk_xorxnor2_kk14_1 trees, whose X is pass-driven, and of the
-xk_xorxnor2_kim19_1 tree, whose X falls slowly at AB = 11. It then checks that no Metal2 outside an xorkit cell
+xk_xorxnor2_kn17_1, xk_xorxnor2_kim19_1 and xk_xor2tg_1) from Verilog to the final GDS, with
+the results in `build/block/`. A kit sg13g2_buf_4 drives the trees from each state bit and
+from the feedback. A kit sg13g2_buf_1 restores each X of the first two levels of the
+xk_xorxnor2_kim22_1, xk_xorxnor2_kk14_1 and xk_xor2tg_1 trees, whose X is pass-driven, and
+of the xk_xorxnor2_kim19_1 tree, whose X falls slowly at AB = 11. Each tree's parity is
+registered by a kit flip-flop and leaves inverted, from the flip-flop's Q_N, through an
+xk_buf_4. The block has no xk_decap_4, which is not built: a four-site cell on this frame
+leaves each ring a hole 0.22 um wide, where a gate needs 0.79 um. It then checks that no Metal2 outside an xorkit cell
 comes near a cell's own Metal2, because the cells' straps cross the VDD rail and the
 power grid drops via stacks on that rail. The flow keeps cells away from those stacks with
 placement blockages over every VDD stripe. Signoff's routed check runs DRC and LVS on the
