@@ -45,6 +45,20 @@ pass. The section III cell's lowest high level at the slow corner is 96.82% of V
 the FO4 copies, which pull X towards their own B through P2 and N3 until their inverters
 switch.
 
+The transmission-gate XOR
+-------------------------
+
+xk_xor2tg_1 is the six-transistor XOR of "Investigation on Power, Delay and Area
+optimization of XOR Gate" (section 2.4) in its textbook form, the first six devices of the
+section III cell without its output inverter. In the signoff run of commit 51d16f7 it is
+the smallest xorkit XOR (10 sites, 36.29 um2) and, of the xorkit cells, the fastest at FO4
+(185 ps at the typical corner, 285 ps slow and 128 ps fast) with 53.7 fJ a transition, and
+its output reaches the rails in every swing row (at least 99.97% high and at most 0.0003%
+low 2 ns after an edge). Its toggle rate of 0.843 GHz is still under the kit's
+sg13g2_xor2_1 (1.5 GHz), because X is passed from A and B, so the FO4 load falls on the
+inputs' buffers. Its critical path, A > AN > X, is one stage shorter than those of the 8T
+cells, which the table of gate load against extracted wiring below counts in the same way.
+
 The predecessor cells
 ---------------------
 
@@ -182,6 +196,8 @@ xk_xorxnor2_kn17_1   XN    P4 N4  4.96     3.64
 xk_xorxnor2_kim19_1  A     P1 N1  8.06     2.81
 xk_xorxnor2_kim19_1  F     P3 N3  4.96     3.19
 xk_xorxnor2_kim19_1  X     P4 N4  4.96     3.71
+xk_xor2tg_1          A     P1 N1  6.20     1.91
+xk_xor2tg_1          AN    N3     1.86     1.69
 ===================  ====  =====  =======  ===================
 
 On AN of the section III cell the wiring still outweighs the gate, by 1.8 times, and on X it
