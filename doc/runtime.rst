@@ -11,10 +11,10 @@ Two cores
 
 The chip machine is specified with two cores. The run below was restricted to two of this
 machine's eight cores with ``taskset -c 0,1`` (``nproc`` gives 2, and the characteriser and
-the flow take that many workers), while a six-core run of the same commit and a reviewer's
-simulations used the other cores. It is the CI run of commit 95122a5 on 2026-12-20, with
-seven cells (the four central cells and the three predecessor XOR-XNOR cells), three
-Liberty corners, the demonstrator block with five parity trees, the study benches and the
+the flow take that many workers), while a six-core run of the same commit used the other
+cores. It is the CI run of commit ac2768a on 2026-12-20, with nine cells (the four central
+cells, the three predecessor XOR-XNOR cells, xk_xor2tg_1 and xk_buf_4), three Liberty
+corners, the demonstrator block with six parity trees, the study benches and the
 dual-output and whole-path benches. It ended with ``SIGNOFF OPEN``: the arcs and swing
 items that fail are rows of ``signoff/pending``.
 
@@ -22,22 +22,23 @@ items that fail are rows of ``signoff/pending``.
 Step                   Time (s)  What it runs
 =====================  ========  ===================================================
 system packages        0         checks make, patch and Icarus, installs what is missing
-make -k                505       .venv, layouts, LEF, ring check, Liberty, Verilog,
+make -k                535       .venv, layouts, LEF, ring check, Liberty, Verilog,
                                  datasheets, the block
-  typ_1p20V_25C        101.6     characterisation of the seven cells on 2 workers
-  slow_1p08V_125C      95.8      characterisation of the seven cells on 2 workers
-  fast_1p32V_m40C      99.5      characterisation of the seven cells on 2 workers
-  block flow           152       ORFS from Verilog to the final GDS
-make test              803       pytest (579 passed, 10 listed misses) in 83 s, ring
-                                 check, signoff run, of which arcs 596 s and spec with
+  typ_1p20V_25C        114.9     characterisation of the nine cells on 2 workers
+  slow_1p08V_125C      119.1     characterisation of the nine cells on 2 workers
+  fast_1p32V_m40C      135.0     characterisation of the nine cells on 2 workers
+  block flow           96        ORFS from Verilog to the final GDS
+make test              817       pytest (590 passed, 10 listed misses) in 82 s, ring
+                                 check, signoff run, of which arcs 637 s and spec with
                                  the benches 618 s, side by side
-total                  1308
+total                  1352
 =====================  ========  ===================================================
 
-The run takes 21 min 48 s and stays within the 60 minute limit with 38 minutes to spare.
-The six-core run of the same commit took 646 s. With the four central cells, the two-core
-run of commit 2846761 took 468 s, and that of commit b861ebd took 1240 s, before the
-characteriser let the truncation error set its step.
+The run takes 22 min 32 s and stays within the 60 minute limit with 37 minutes to spare.
+The six-core run of the same commit took 780 s. With seven cells the two-core run of
+commit 95122a5 took 1308 s, and with the four central cells that of commit 2846761 took
+468 s, and that of commit b861ebd 1240 s, before the characteriser let the truncation
+error set its step.
 
 Six cores
 ---------
@@ -63,24 +64,26 @@ total                  564
 Characterisation per cell
 -------------------------
 
-From the characteriser's own log of the two-core run of commit 95122a5, where each figure
+From the characteriser's own log of the two-core run of commit ac2768a, where each figure
 is the sum of the wall time of that cell's ngspice processes, beside the typical figure of
 the two-core run of commit b861ebd:
 
 ===================  =====  ===============  ================  ================  =================
 Cell                 Decks  typ ngspice (s)  slow ngspice (s)  fast ngspice (s)  b861ebd typ (s)
 ===================  =====  ===============  ================  ================  =================
-xk_fill_1            1      0.2              0.2               0.2               0.2
-xk_inv_4             2      4.0              3.1               4.0               13.5
-xk_xorxnor2_kim22_1  9      32.8             32.7              35.0              166.7
-xk_xor2_1            5      30.8             30.5              31.1              167.4
-xk_xorxnor2_kk14_1   9      45.7             38.4              43.8
-xk_xorxnor2_kn17_1   9      37.9             31.5              32.8
-xk_xorxnor2_kim19_1  9      37.7             41.1              39.6
+xk_fill_1            1      0.1              0.2               0.2               0.2
+xk_inv_4             2      3.4              3.6               3.1               13.5
+xk_xorxnor2_kim22_1  9      36.8             37.9              42.1              166.7
+xk_xor2_1            5      32.6             35.1              39.6              167.4
+xk_xorxnor2_kk14_1   9      39.1             49.0              49.3
+xk_xorxnor2_kn17_1   9      43.9             42.1              48.9
+xk_xorxnor2_kim19_1  9      41.8             40.9              49.7
+xk_xor2tg_1          5      15.2             12.1              14.2
+xk_buf_4             2      3.0              3.6               4.8
 ===================  =====  ===============  ================  ================  =================
 
-Extraction took 1.0 to 2.0 s a cell. The ngspice time of each of the two XOR cells of
-commit b861ebd fell by a factor of 4.7 to 5.9 at every corner (b861ebd: slow 189.8 and
-179.5 s, fast 165.0 and 167.2 s), most of it because the step now follows the truncation
-error. The XN decks of the dual-output cells carry 23.4 fF on X (X on XN in
-xk_xorxnor2_kn17_1). Characterisation of the seven cells takes 297 s of the 1308 s.
+The ngspice time of each of the two XOR cells of commit b861ebd fell by a factor of 3.9 to
+5.1 at every corner (b861ebd: slow 189.8 and 179.5 s, fast 165.0 and 167.2 s), most of it
+because the step now follows the truncation error. The XN decks of the dual-output cells
+carry 23.4 fF on X (X on XN in xk_xorxnor2_kn17_1). Characterisation of the nine cells
+takes 369 s of the 1352 s.
