@@ -369,3 +369,28 @@ def test_metal2_check_of_via1_spacing():
     checked(cuts=[(0.0, 0.0), (pitch, 0.0)]).verify()
     with pytest.raises(ValueError, match="under V1.b"):
         checked(cuts=[(0.0, 0.0), (round(pitch - 0.005, 4), 0.0)]).verify()
+
+
+# finger plans against the schematic
+
+def xor2tg_plan():
+    spec = importlib.util.spec_from_file_location("xor2tg_layout", ROOT / "cells" / "xk_xor2tg_1" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_stack_widths_follow_the_schematic():
+    from xorkit.layout import stack_finger_widths
+    plan = xor2tg_plan()
+    drawn = [d for d, _, _ in plan.NMOS + plan.PMOS]
+    widths = stack_finger_widths(plan.NAME, "nmos", plan.NMOS, plan.NMOS_DIFFUSIONS, drawn)
+    print(widths)
+    assert widths == [1.55, 1.55, 0.93]
+    with pytest.raises(ValueError, match="N2 has 2 fingers, ng=1"):
+        stack_finger_widths(plan.NAME, "nmos", [plan.NMOS[1]] * 2, ["AN", "X", "AN"], drawn)
+    with pytest.raises(ValueError, match="a finger of N2 joins VSS/X under B"):
+        swapped = [plan.NMOS_DIFFUSIONS[1], plan.NMOS_DIFFUSIONS[0]] + plan.NMOS_DIFFUSIONS[2:]
+        stack_finger_widths(plan.NAME, "nmos", plan.NMOS, swapped, drawn)
+    with pytest.raises(ValueError, match="the layout draws"):
+        stack_finger_widths(plan.NAME, "nmos", plan.NMOS, plan.NMOS_DIFFUSIONS, drawn[:-1])

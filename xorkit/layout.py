@@ -298,6 +298,29 @@ def schematic_devices(name):
     return devices
 
 
+def stack_finger_widths(name, kind, stack, diffusions, drawn):
+    """Finger widths of one stack from a cell's schematic, once each finger's nets, each
+    device's finger count and the set of drawn devices agree with it. A stack is a list of
+    (device, gate, pad) fingers between diffusions ('NET', '-' or 'LEFT|RIGHT')."""
+    from xorkit.switch import read_netlist
+
+    devices = schematic_devices(name)
+    circuit = {d.name: d for d in read_netlist(ROOT / "cells" / name / f"{name}.spice", name).devices}
+    for index, (device_name, gate, _) in enumerate(stack):
+        device = circuit[device_name]
+        sides = {diffusions[index].split("|")[-1], diffusions[index + 1].split("|")[0]}
+        if device.kind != kind or device.gate != gate or sides != {device.drain, device.source}:
+            raise ValueError(f"{name}: a finger of {device_name} joins {'/'.join(sorted(sides))} under {gate}, "
+                             f"not {device.drain}/{device.source} under {device.gate}")
+    for device_name in {device_name for device_name, _, _ in stack}:
+        count = sum(1 for other, _, _ in stack if other == device_name)
+        if count != devices[device_name][2]:
+            raise ValueError(f"{name}: {device_name} has {count} fingers, ng={devices[device_name][2]} in the schematic")
+    if set(drawn) != set(circuit):
+        raise ValueError(f"{name}: the layout draws {sorted(set(drawn))}, the schematic has {sorted(circuit)}")
+    return [devices[device_name][1] for device_name, _, _ in stack]
+
+
 def finger_count(total, room, grid):
     """Fingers for a total width when each holds at most room, and the width each."""
     count = math.ceil(round(total / room, 6))

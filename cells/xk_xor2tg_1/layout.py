@@ -1,8 +1,6 @@
 """xk_xor2tg_1 layout"""
 
-from xorkit import ROOT
-from xorkit.layout import CellBuilder, CheckedMetal2, gap, main, schematic_devices
-from xorkit.switch import read_netlist
+from xorkit.layout import CellBuilder, CheckedMetal2, gap, main, stack_finger_widths
 
 NAME = "xk_xor2tg_1"
 
@@ -38,27 +36,6 @@ def walk(stack, diffusions, places):
     return found
 
 
-def finger_widths(kind, stack, diffusions):
-    """Finger widths from the schematic, once each finger's nets and each device's finger
-    count agree with it."""
-    devices = schematic_devices(NAME)
-    circuit = {d.name: d for d in read_netlist(ROOT / "cells" / NAME / f"{NAME}.spice", NAME).devices}
-    for index, (name, gate, _) in enumerate(stack):
-        device = circuit[name]
-        sides = {diffusions[index].split("|")[-1], diffusions[index + 1].split("|")[0]}
-        if device.kind != kind or device.gate != gate or sides != {device.drain, device.source}:
-            raise ValueError(f"{NAME}: a finger of {name} joins {'/'.join(sorted(sides))} under {gate}, "
-                             f"not {device.drain}/{device.source} under {device.gate}")
-    for name in {name for name, _, _ in stack}:
-        count = sum(1 for other, _, _ in stack if other == name)
-        if count != devices[name][2]:
-            raise ValueError(f"{NAME}: {name} has {count} fingers, ng={devices[name][2]} in the schematic")
-    drawn = {name for name, _, _ in NMOS + PMOS}
-    if drawn != set(circuit):
-        raise ValueError(f"{NAME}: the layout draws {sorted(drawn)}, the schematic has {sorted(circuit)}")
-    return [devices[name][1] for name, _, _ in stack]
-
-
 def build():
     cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
@@ -72,7 +49,7 @@ def build():
     # plans
     options = {}
     for kind, stack, diffusions in (("nmos", NMOS, NMOS_DIFFUSIONS), ("pmos", PMOS, PMOS_DIFFUSIONS)):
-        options[kind] = {"widths": finger_widths(kind, stack, diffusions), "pads": [p for _, _, p in stack],
+        options[kind] = {"widths": stack_finger_widths(NAME, kind, stack, diffusions, [d for d, _, _ in NMOS + PMOS]), "pads": [p for _, _, p in stack],
                          "devices": [d for d, _, _ in stack]}
     # The B bar under the NMOS stack runs beside the VSS rail for over 1 um, so it keeps M1.e.
     pad_metal_reach = rules.gate.contact_activ_space + rules.contact.size + m1.endcap
