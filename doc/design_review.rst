@@ -466,3 +466,65 @@ in slew against a fixed 0.5 ps step, on four decks.
      - Not built: each XN slew as the largest over the loads on X. Delays through XN stay
        pessimistic at those points.
      - tests/test_dual_output.py (8 of its 48 rows); pending ``xnslew:xk_xorxnor2_kim22_1``.
+
+Review of the block with five trees
+-----------------------------------
+
+The block gained the trees of the three predecessor cells, a kit sg13g2_buf_4 that drives
+the trees from each state bit and from the feedback, and kit sg13g2_buf_1 that restore the
+levels of the xk_xorxnor2_kim22_1, xk_xorxnor2_kk14_1 and xk_xorxnor2_kim19_1 trees. One
+fresh reviewer got the specification and this change alone, ran OpenSTA on the routed
+block with its SPEF at every corner, simulated the whole routed block at transistor level
+(kit SPICE, extracted xorkit cells, lumped SPEF wiring) for 129 PRBS cycles at clock periods
+from 4.0 ns down to 2.6 ns, and gave B1 to B4. The reviewer found no max-capacitance,
+max-slew or fanout violation at any corner, a worst hold slack of 0.149 ns at the fast
+corner, every registered parity right at 4.0, 3.5 and 3.2 ns, and every tree cell driven
+through all four input states by the PRBS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The last cell of the xk_xorxnor2_kk14_1 tree drove the parity flip-flop's D with its
+       degraded high: at the slow corner D sat at 0.65 to 0.70 V at the capture edge in 21
+       of 127 cycles, the flip-flop needed D's 50% point 0.91 ns before the clock to capture
+       that level against 0.214 ns of Liberty setup, and at a 2.6 ns clock it captured wrong
+       in 4 cycles while STA still gave +0.173 ns.
+     - ordinary
+     - A kit sg13g2_buf_1 restores the last X of that tree as well.
+     - The block netlist (kk14_restore_6); the PRBS test and the slow-corner STA of the
+       rebuilt block.
+   * - B2
+     - The restore buffers of the xk_xorxnor2_kim22_1 tree answer the top of its input
+       capacitance range, which holds 23.4 fF on the next cell's X: without them STA reports
+       six max-capacitance violations, while the simulated block reaches the rail every cycle
+       and settles 0.165 ns earlier (1.626 against 1.791 ns), so the block's STA measures the
+       kit buffers more than the cell.
+     - ordinary
+     - None in this change: the range top is the rule for pass-driven outputs (X5), which
+       bounds the driver's load. The study ranks the topologies from its own benches, not
+       from the block's STA.
+     - Pending ``path:kim22_tree:typ`` and ``power:range_top:xk_xorxnor2_kim22_1``.
+   * - B3
+     - On the routed parasitics the xk_xorxnor2_kim19_1 tree met timing without its restore
+       buffers (slack 0.182 ns), and STA's arrival at its register was 1.07 ns over the
+       simulated one, because the non-unate B to X arc applies the slow AB = 11 fall at every
+       level.
+     - minor
+     - None: the buffers stay, since the flow's repair_design stopped on the unbuffered
+       level-2 net in the first build with five trees, and the slowest state's default arc
+       is the library's rule for split arcs.
+     - Not covered by a test.
+   * - B4
+     - STA does not rank the five trees the way the transistor-level simulation does (STA
+       0.09 ns optimistic to 1.14 ns pessimistic per tree).
+     - ordinary
+     - None: the block shows that every cell routes and works in a real block. The ranking
+       comes from the FO4 and toggle benches of the study.
+     - The study's ranking table, from the fo4 and toggle benches.

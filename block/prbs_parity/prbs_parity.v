@@ -27,6 +27,7 @@ module prbs_parity (
   wire [3:0] kk14_level1_restored;
   wire [1:0] kk14_level2;
   wire [1:0] kk14_level2_restored;
+  wire       kk14_parity_degraded;
   wire       kk14_parity;
   wire       kk14_parity_qn;
   wire [3:0] kn17_level1;
@@ -121,7 +122,10 @@ module prbs_parity (
   xk_xorxnor2_kk14_1 kk14_tree_5 (.A(kk14_level1_restored[2]), .B(kk14_level1_restored[3]), .X(kk14_level2[1]), .XN());
   sg13g2_buf_1 kk14_restore_4 (.A(kk14_level2[0]), .X(kk14_level2_restored[0]));
   sg13g2_buf_1 kk14_restore_5 (.A(kk14_level2[1]), .X(kk14_level2_restored[1]));
-  xk_xorxnor2_kk14_1 kk14_tree_6 (.A(kk14_level2_restored[0]), .B(kk14_level2_restored[1]), .X(kk14_parity), .XN());
+  xk_xorxnor2_kk14_1 kk14_tree_6 (.A(kk14_level2_restored[0]), .B(kk14_level2_restored[1]), .X(kk14_parity_degraded), .XN());
+  // the last X is restored too, because its degraded high needs a far longer setup than the
+  // flip-flop's Liberty gives
+  sg13g2_buf_1 kk14_restore_6 (.A(kk14_parity_degraded), .X(kk14_parity));
 
   // parity tree of xk_xorxnor2_kn17_1
   // X is the output inverter of the pass-driven XN node and drives the next level.

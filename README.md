@@ -270,7 +270,9 @@ xk_xorxnor2_kn17_1, xk_xorxnor2_kim19_1 and xk_xor2tg_1) from Verilog to the fin
 the results in `build/block/`. A kit sg13g2_buf_4 drives the trees from each state bit and
 from the feedback. A kit sg13g2_buf_1 restores each X of the first two levels of the
 xk_xorxnor2_kim22_1, xk_xorxnor2_kk14_1 and xk_xor2tg_1 trees, whose X is pass-driven, and
-of the xk_xorxnor2_kim19_1 tree, whose X falls slowly at AB = 11. Each tree's parity is
+of the xk_xorxnor2_kim19_1 tree, whose X falls slowly at AB = 11. The last X of the
+xk_xorxnor2_kk14_1 tree is restored as well, because the flip-flop needs far more setup
+time for its degraded high than its Liberty gives. Each tree's parity is
 registered by a kit flip-flop and leaves inverted, from the flip-flop's Q_N, through an
 xk_buf_4. The block has no xk_decap_4, which is not built: a four-site cell on this frame
 leaves each ring a hole 0.22 um wide, where a gate needs 0.79 um. It then checks that no Metal2 outside an xorkit cell
