@@ -63,6 +63,7 @@ update-views: views
 	cp build/verilog/xorkit.v verilog/
 	$(PY) -m xorkit.datasheet $(CELLS)
 	mkdir -p doc/datasheets && cp $(CELLS:%=build/datasheets/%.rst) doc/datasheets/
+	cp build/datasheets/*.svg doc/datasheets/
 
 # the ranking table from the last whole signoff run
 study: | venv

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from conftest import miss
-from xorkit import ROOT, verilog
+from xorkit import ROOT, datasheet, verilog
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 CORNER = "slow_1p08V_125C"
@@ -43,15 +43,7 @@ def kit_cell(name):
     return verilog.parse("library (kit) {\n" + text[start:end + 1] + "\n}\n", str(path))
 
 
-def drive(library, cell, output, kind):
-    """Output resistance in kohm: the slope of the transition over the two largest loads,
-    at the fastest input edge, worst over the cell's arcs to that output."""
-    worst = 0.0
-    for timing in library.find("cell", cell).find("pin", output).each("timing"):
-        high, _, load_high = verilog.table_value(timing, kind, 0, -1)
-        low, _, load_low = verilog.table_value(timing, kind, 0, -2)
-        worst = max(worst, (high - low) / (load_high - load_low))
-    return worst
+drive = datasheet.output_resistance
 
 
 @pytest.mark.parametrize("cell,output,reference,kind", [

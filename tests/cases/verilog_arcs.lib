@@ -42,6 +42,16 @@ library (verilog_arcs) {
           index_2 ("0.001, 0.02");
           values ("0.013, 0.014", "0.023, 0.0567");
         }
+        rise_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.05, 0.15", "0.06, 0.16");
+        }
+        fall_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.04, 0.12", "0.05, 0.13");
+        }
       }
       timing () {
         related_pin : "A";
@@ -56,6 +66,16 @@ library (verilog_arcs) {
           index_1 ("0.01, 0.1");
           index_2 ("0.001, 0.02");
           values ("0.2, 0.2", "0.2, 0.0822");
+        }
+        rise_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.05, 0.15", "0.06, 0.16");
+        }
+        fall_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.04, 0.12", "0.05, 0.13");
         }
       }
     }
@@ -76,6 +96,16 @@ library (verilog_arcs) {
           index_2 ("0.001, 0.02");
           values ("0.4, 0.4", "0.4, 0.0944");
         }
+        rise_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.05, 0.15", "0.06, 0.16");
+        }
+        fall_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.04, 0.12", "0.05, 0.13");
+        }
       }
       timing () {
         related_pin : "A";
@@ -90,6 +120,16 @@ library (verilog_arcs) {
           index_2 ("0.001, 0.02");
           values ("0.6, 0.6", "0.6, 0.0966");
         }
+        rise_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.05, 0.15", "0.06, 0.16");
+        }
+        fall_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.04, 0.12", "0.05, 0.13");
+        }
       }
       timing () {
         related_pin : "B";
@@ -103,6 +143,16 @@ library (verilog_arcs) {
           index_1 ("0.01, 0.1");
           index_2 ("0.001, 0.02");
           values ("0.8, 0.8", "0.8, 0.0988");
+        }
+        rise_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.05, 0.15", "0.06, 0.16");
+        }
+        fall_transition (T2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.02");
+          values ("0.04, 0.12", "0.05, 0.13");
         }
       }
     }

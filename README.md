@@ -137,7 +137,7 @@ typed into the generator.
 | Extracted netlist | build/extracted/CELL.spice | signoff extract | no |
 | Liberty | lib/xorkit_CORNER.lib | xorkit/characterise.py on the extracted netlist | yes, generated |
 | Verilog | verilog/xorkit.v | xorkit/verilog.py from the typical Liberty | yes, generated |
-| Datasheet | doc/datasheets/CELL.rst | xorkit/datasheet.py from the committed Liberty and the LEF | yes, generated |
+| Datasheet | doc/datasheets/CELL.rst, with its delay plot CELL.svg | xorkit/datasheet.py from the committed Liberty and the LEF | yes, generated |
 
 `make` writes views to `build/` only. After a change to a cell, run `make update-views`
 to copy the new views over the committed ones; signoff's rebuilt check compares the two.
