@@ -394,3 +394,16 @@ def test_stack_widths_follow_the_schematic():
         stack_finger_widths(plan.NAME, "nmos", plan.NMOS, swapped, drawn)
     with pytest.raises(ValueError, match="the layout draws"):
         stack_finger_widths(plan.NAME, "nmos", plan.NMOS, plan.NMOS_DIFFUSIONS, drawn[:-1])
+
+
+def test_places_of_columns_and_fingers():
+    from xorkit.layout import walk_places
+    plan = xor2tg_plan()
+    places = walk_places(plan.NAME, plan.NMOS, plan.NMOS_DIFFUSIONS, plan.NMOS_PLACES)
+    print(places)
+    assert places[0] == ("column", 0, "VSS") and places[1] == ("finger", 0, "A")
+    assert places[3] == ("finger", 1, "B") and places[4] == ("column", 2, "X") and places[6] == ("column", 3, "X")
+    with pytest.raises(ValueError, match="7 places for 8 columns and fingers"):
+        walk_places(plan.NAME, plan.NMOS, plan.NMOS_DIFFUSIONS, plan.NMOS_PLACES[:-1])
+    shared = walk_places("xk_probe_1", [("N1", "A", "up"), ("N2", "B", "up")], ["VSS", "-", "X"], [0, 1, 2, 3])
+    assert shared == {0: ("column", 0, "VSS"), 1: ("finger", 0, "A"), 2: ("finger", 1, "B"), 3: ("column", 1, "X")}

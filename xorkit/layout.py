@@ -321,6 +321,70 @@ def stack_finger_widths(name, kind, stack, diffusions, drawn):
     return [devices[device_name][1] for device_name, _, _ in stack]
 
 
+def walk_places(name, stack, diffusions, places):
+    """Place of each column and finger of a stack: {place: ("column", index, net) or
+    ("finger", index, gate)}. A shared diffusion ('-') takes no place of its own."""
+    order = []
+    for index, net in enumerate(diffusions):
+        if index > 0:
+            order.append(("finger", index - 1, stack[index - 1][1]))
+        if net == "-":
+            continue
+        for side in net.split("|"):
+            order.append(("column", None, side))
+    if len(order) != len(places):
+        raise ValueError(f"{name}: {len(places)} places for {len(order)} columns and fingers")
+    found, column = {}, 0
+    for place, (kind, index, net) in zip(places, order):
+        if kind == "column":
+            index, column = column, column + 1
+        found[place] = (kind, index, net)
+    return found
+
+
+class PlaceGrid:
+    """Both stacks of a cell on one grid of places, one place being the tightest column to
+    finger pitch of the PMOS stack, so that two places hold a Metal2 lane. stacks maps
+    "nmos" and "pmos" to (fingers, diffusions, places)."""
+
+    def __init__(self, cell, stacks, options, lane_pitch):
+        name = cell.name
+        gates = {kind: [gate for _, gate, _ in fingers] for kind, (fingers, _, _) in stacks.items()}
+        self.places = {kind: walk_places(name, fingers, diffusions, places)
+                       for kind, (fingers, diffusions, places) in stacks.items()}
+        trial = cell.plan("pmos", gates["pmos"], stacks["pmos"][1], **options["pmos"])
+        self.step = round(trial.finger_centre(0) - trial.column_x(0), 4)
+        if 2 * self.step < lane_pitch - 1e-9:
+            raise ValueError(f"{name}: lanes two steps apart ({2 * self.step} um) are under the Metal2 pitch")
+        first = max(trial.column_x(0), cell.plan("nmos", gates["nmos"], stacks["nmos"][1], **options["nmos"]).column_x(0))
+        plans = []
+        for kind in ("nmos", "pmos"):
+            _, diffusions, places = stacks[kind]
+            centres = [round(first + self.step * place, 4) for place in places]
+            plans.append(cell.plan(kind, gates[kind], diffusions, centres=centres, **options[kind]))
+        cell.fit(*plans)
+        length = self.step * max(stacks["pmos"][2] + stacks["nmos"][2])
+        self.origin = cell.rules.snap((cell.width - length) / 2)
+        self.stacks = {kind: cell.stack(kind, gates[kind], stacks[kind][1], centres=[self.x(p) for p in stacks[kind][2]],
+                                        **options[kind]) for kind in ("nmos", "pmos")}
+        self.name = name
+
+    def x(self, place):
+        return round(self.origin + self.step * place, 4)
+
+    def column(self, placed, places, place, net):
+        kind, index, found = places[place]
+        if kind != "column" or found != net:
+            raise ValueError(f"{self.name}: place {place} holds {kind} {found}, not a column of {net}")
+        return placed.column(index)
+
+    def pad(self, placed, places, place, net):
+        kind, index, found = places[place]
+        if kind != "finger" or found != net:
+            raise ValueError(f"{self.name}: place {place} holds {kind} {found}, not a gate of {net}")
+        return placed.pad(index)
+
+
 def finger_count(total, room, grid):
     """Fingers for a total width when each holds at most room, and the width each."""
     count = math.ceil(round(total / room, 6))

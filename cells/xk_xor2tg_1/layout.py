@@ -1,6 +1,6 @@
 """xk_xor2tg_1 layout"""
 
-from xorkit.layout import CellBuilder, CheckedMetal2, gap, main, stack_finger_widths
+from xorkit.layout import CellBuilder, CheckedMetal2, PlaceGrid, gap, main, stack_finger_widths
 
 NAME = "xk_xor2tg_1"
 
@@ -18,24 +18,6 @@ PMOS_PLACES = [0, 1, 2, 4, 5, 6, 7, 8]
 LANES = {0: "A", 2: "AN", 6: "X", 8: "B"}
 
 
-def walk(stack, diffusions, places):
-    """Place of each column and finger: {place: ("column", index, net) or ("finger", index, gate)}."""
-    order = []
-    for index, net in enumerate(diffusions):
-        if index > 0:
-            order.append(("finger", index - 1, stack[index - 1][1]))
-        for side in net.split("|"):
-            order.append(("column", None, side))
-    if len(order) != len(places):
-        raise ValueError(f"{NAME}: {len(places)} places for {len(order)} columns and fingers")
-    found, column = {}, 0
-    for place, (kind, index, net) in zip(places, order):
-        if kind == "column":
-            index, column = column, column + 1
-        found[place] = (kind, index, net)
-    return found
-
-
 def build():
     cell = CellBuilder(NAME)
     rules, frame = cell.rules, cell.frame
@@ -49,49 +31,18 @@ def build():
     # plans
     options = {}
     for kind, stack, diffusions in (("nmos", NMOS, NMOS_DIFFUSIONS), ("pmos", PMOS, PMOS_DIFFUSIONS)):
-        options[kind] = {"widths": stack_finger_widths(NAME, kind, stack, diffusions, [d for d, _, _ in NMOS + PMOS]), "pads": [p for _, _, p in stack],
-                         "devices": [d for d, _, _ in stack]}
+        widths = stack_finger_widths(NAME, kind, stack, diffusions, [d for d, _, _ in NMOS + PMOS])
+        options[kind] = {"widths": widths, "pads": [p for _, _, p in stack], "devices": [d for d, _, _ in stack]}
     # The B bar under the NMOS stack runs beside the VSS rail for over 1 um, so it keeps M1.e.
     pad_metal_reach = rules.gate.contact_activ_space + rules.contact.size + m1.endcap
     options["nmos"]["bottom"] = snap(rail_half + m1.wide_space + pad_metal_reach)
     options["nmos"]["clear"] = ["down"]
-    n_gates, p_gates = [g for _, g, _ in NMOS], [g for _, g, _ in PMOS]
-    n_places = walk(NMOS, NMOS_DIFFUSIONS, NMOS_PLACES)
-    p_places = walk(PMOS, PMOS_DIFFUSIONS, PMOS_PLACES)
-
-    # One place is the tightest column to finger pitch, and two places hold a Metal2 lane.
-    trial = cell.plan("pmos", p_gates, PMOS_DIFFUSIONS, **options["pmos"])
-    step = round(trial.finger_centre(0) - trial.column_x(0), 4)
     lane_pitch = max(2 * metal2.half + m2.space, via.size + via.space)
-    if 2 * step < lane_pitch - 1e-9:
-        raise ValueError(f"{NAME}: lanes two steps apart ({2 * step} um) are under the Metal2 pitch")
-    first = max(trial.column_x(0), cell.plan("nmos", n_gates, NMOS_DIFFUSIONS, **options["nmos"]).column_x(0))
-    plans = []
-    for kind, gates, diffusions, places in (("nmos", n_gates, NMOS_DIFFUSIONS, NMOS_PLACES),
-                                            ("pmos", p_gates, PMOS_DIFFUSIONS, PMOS_PLACES)):
-        centres = [round(first + step * p, 4) for p in places]
-        plans.append(cell.plan(kind, gates, diffusions, centres=centres, **options[kind]))
-    cell.fit(*plans)
-    length = step * max(PMOS_PLACES + NMOS_PLACES)
-    origin = snap((cell.width - length) / 2)
-
-    def x(place):
-        return round(origin + step * place, 4)
-
-    nmos = cell.stack("nmos", n_gates, NMOS_DIFFUSIONS, centres=[x(p) for p in NMOS_PLACES], **options["nmos"])
-    pmos = cell.stack("pmos", p_gates, PMOS_DIFFUSIONS, centres=[x(p) for p in PMOS_PLACES], **options["pmos"])
-
-    def column(placed, places, place, net):
-        kind, index, name = places[place]
-        if kind != "column" or name != net:
-            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a column of {net}")
-        return placed.column(index)
-
-    def pad(placed, places, place, net):
-        kind, index, name = places[place]
-        if kind != "finger" or name != net:
-            raise ValueError(f"{NAME}: place {place} holds {kind} {name}, not a gate of {net}")
-        return placed.pad(index)
+    grid = PlaceGrid(cell, {"nmos": (NMOS, NMOS_DIFFUSIONS, NMOS_PLACES), "pmos": (PMOS, PMOS_DIFFUSIONS, PMOS_PLACES)},
+                     options, lane_pitch)
+    nmos, pmos = grid.stacks["nmos"], grid.stacks["pmos"]
+    n_places, p_places = grid.places["nmos"], grid.places["pmos"]
+    x, column, pad = grid.x, grid.column, grid.pad
 
     def apart(a, b, what):
         if gap(a, b) < m1.space - 1e-6:
