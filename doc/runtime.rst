@@ -12,7 +12,7 @@ Two cores
 The chip machine is specified with two cores. The run below was restricted to two of this
 machine's eight cores with ``taskset -c 0,1`` (``nproc`` gives 2, and the characteriser and
 the flow take that many workers), while a six-core run of the same commit used the other
-cores. It is the CI run of commit ac2768a on 2026-12-20, with nine cells (the four central
+cores. It is the CI run of commit 6950eb7 on 2026-12-20, with nine cells (the four central
 cells, the three predecessor XOR-XNOR cells, xk_xor2tg_1 and xk_buf_4), three Liberty
 corners, the demonstrator block with six parity trees, the study benches and the
 dual-output and whole-path benches. It ended with ``SIGNOFF OPEN``: the arcs and swing
@@ -22,23 +22,23 @@ items that fail are rows of ``signoff/pending``.
 Step                   Time (s)  What it runs
 =====================  ========  ===================================================
 system packages        0         checks make, patch and Icarus, installs what is missing
-make -k                535       .venv, layouts, LEF, ring check, Liberty, Verilog,
+make -k                534       .venv, layouts, LEF, ring check, Liberty, Verilog,
                                  datasheets, the block
-  typ_1p20V_25C        114.9     characterisation of the nine cells on 2 workers
-  slow_1p08V_125C      119.1     characterisation of the nine cells on 2 workers
-  fast_1p32V_m40C      135.0     characterisation of the nine cells on 2 workers
-  block flow           96        ORFS from Verilog to the final GDS
-make test              817       pytest (590 passed, 10 listed misses) in 82 s, ring
-                                 check, signoff run, of which arcs 637 s and spec with
-                                 the benches 618 s, side by side
-total                  1352
+  typ_1p20V_25C        129.3     characterisation of the nine cells on 2 workers
+  slow_1p08V_125C      115.7     characterisation of the nine cells on 2 workers
+  fast_1p32V_m40C      112.3     characterisation of the nine cells on 2 workers
+  block flow           100       ORFS from Verilog to the final GDS
+make test              812       pytest (594 passed, 10 listed misses) in 73 s, ring
+                                 check, signoff run, of which arcs 646 s and spec with
+                                 the benches 644 s, side by side
+total                  1346
 =====================  ========  ===================================================
 
-The run takes 22 min 32 s and stays within the 60 minute limit with 37 minutes to spare.
-The six-core run of the same commit took 780 s. With seven cells the two-core run of
-commit 95122a5 took 1308 s, and with the four central cells that of commit 2846761 took
-468 s, and that of commit b861ebd 1240 s, before the characteriser let the truncation
-error set its step.
+The run takes 22 min 26 s and stays within the 60 minute limit with 37 minutes to spare.
+The six-core run of the same commit took 619 s. The two-core run of commit ac2768a, with
+the same cells, took 1352 s; with seven cells that of commit 95122a5 took 1308 s, and with
+the four central cells that of commit 2846761 took 468 s and that of commit b861ebd 1240 s,
+before the characteriser let the truncation error set its step.
 
 Six cores
 ---------
@@ -64,26 +64,26 @@ total                  564
 Characterisation per cell
 -------------------------
 
-From the characteriser's own log of the two-core run of commit ac2768a, where each figure
+From the characteriser's own log of the two-core run of commit 6950eb7, where each figure
 is the sum of the wall time of that cell's ngspice processes, beside the typical figure of
 the two-core run of commit b861ebd:
 
 ===================  =====  ===============  ================  ================  =================
 Cell                 Decks  typ ngspice (s)  slow ngspice (s)  fast ngspice (s)  b861ebd typ (s)
 ===================  =====  ===============  ================  ================  =================
-xk_fill_1            1      0.1              0.2               0.2               0.2
-xk_inv_4             2      3.4              3.6               3.1               13.5
-xk_xorxnor2_kim22_1  9      36.8             37.9              42.1              166.7
-xk_xor2_1            5      32.6             35.1              39.6              167.4
-xk_xorxnor2_kk14_1   9      39.1             49.0              49.3
-xk_xorxnor2_kn17_1   9      43.9             42.1              48.9
-xk_xorxnor2_kim19_1  9      41.8             40.9              49.7
-xk_xor2tg_1          5      15.2             12.1              14.2
-xk_buf_4             2      3.0              3.6               4.8
+xk_fill_1            1      0.2              0.1               0.2               0.2
+xk_inv_4             2      3.3              3.1               2.3               13.5
+xk_xorxnor2_kim22_1  9      35.8             40.4              29.1              166.7
+xk_xor2_1            5      35.3             32.7              31.0              167.4
+xk_xorxnor2_kk14_1   9      49.8             46.9              44.0
+xk_xorxnor2_kn17_1   9      46.0             38.4              43.6
+xk_xorxnor2_kim19_1  9      50.7             41.1              46.3
+xk_xor2tg_1          5      14.4             10.2              13.7
+xk_buf_4             2      5.0              3.0               3.0
 ===================  =====  ===============  ================  ================  =================
 
-The ngspice time of each of the two XOR cells of commit b861ebd fell by a factor of 3.9 to
-5.1 at every corner (b861ebd: slow 189.8 and 179.5 s, fast 165.0 and 167.2 s), most of it
+The ngspice time of each of the two XOR cells of commit b861ebd fell by a factor of 4.6 to
+5.7 at every corner (b861ebd: slow 189.8 and 179.5 s, fast 165.0 and 167.2 s), most of it
 because the step now follows the truncation error. The XN decks of the dual-output cells
 carry 23.4 fF on X (X on XN in xk_xorxnor2_kn17_1). Characterisation of the nine cells
-takes 369 s of the 1352 s.
+takes 357 s of the 1346 s.
