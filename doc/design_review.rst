@@ -268,6 +268,12 @@ gave R1 to R15. Rows that name a step not built yet have a row of their own in
      - benches/fo4.sp prints both second methods; counting the charge over all the time
        each input is high agrees within 0.5% (191.2 fJ).
      - benches/fo4.sp.
+   * - X13
+     - At ss, 1.08 V and -40 C, which no Liberty covers, xk_xorxnor2_kk14_1 and
+       xk_xorxnor2_kim19_1 fail, and their block trees register wrong parity at 4.0 ns.
+     - serious
+     - Stated in the README and both datasheets.
+     - Pending ``next:corner_sweep``.
 
 Review of the second frame
 --------------------------

@@ -252,5 +252,7 @@ sg13g2_buf_4 and one sg13g2_inv_1 in the clock tree, 2 sg13g2_buf_1 added by the
 At the slow corner (the kit's and xorkit's slow_1p08V_125C Liberty, the flow's
 6_final.spef) the worst setup slack is +1.986 ns at a 4.0 ns clock. That figure comes from
 ``make block-sta`` on the block run of commit f93e141 (2026-12-20, 6 cores); it is
-reported and not gated. The Liberty does not yet carry the effects of
+reported and not gated. At ss, 1.08 V and -40 C the xk_xorxnor2_kk14_1 and
+xk_xorxnor2_kim19_1 trees register wrong parity at the 4.0 ns clock. The slow corner's STA
+does not bound them. The Liberty does not yet carry the effects of
 design review rows X4 and X5, so the slack of the pass-transistor tree is optimistic.

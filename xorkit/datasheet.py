@@ -48,13 +48,18 @@ NOTES = {
     "xk_xorxnor2_kk14_1": [
         "X is a degraded high at AB = 01, where only the NMOS devices N2 and N3 connect it. It "
         "rises quickly to about VDD less a threshold and then creeps up. Its Liberty states its "
-        "lowest high as VDD - 0.55 V, and its slews run from 20% to 80% of that swing.",
+        "lowest high as VDD - 0.55 V, and its slews run from 20% to 80% of that swing. At ss, "
+        "1.08 V and -40 C, which no Liberty covers, the degraded high of X is lower still, and a "
+        "gate that it drives switches far later than the slow tables say.",
         "XN falls at AB = 01 through N4, whose gate sees only the degraded high of X, so that "
         "edge is weaker than X1 (about 17 kohm against 5 kohm for sg13g2_inv_1 at the slow "
         "corner). The circuit is the one the paper's text gives and is not resized for it.",
         "X is passed from B through N3 at AB = 01, so it has a max_capacitance of 23.4 fF, the "
         "top of each input's capacitance range is its charge with that load on X, and the XN "
         "tables hold X at 23.4 fF.",
+        "X falls at AB = 00 through N3 into pin B, so B's driver is in series with N3. The tables "
+        "hold B with an ideal source, so with a weak driver there the edge is slower than the "
+        "table.",
     ],
     "xk_xorxnor2_kn17_1": [
         "XN is passed from an input pin in three of the four input states, so it has a "
@@ -64,8 +69,14 @@ NOTES = {
     "xk_xorxnor2_kim19_1": [
         "X falls at AB = 11 through N3, whose gate F is passed high only by N1 and N2 and "
         "reaches VDD less a threshold, so that edge is weaker than X1 (about 17 kohm against "
-        "5 kohm for sg13g2_inv_1 at the slow corner). The circuit is the one the paper's text "
+        "5 kohm for sg13g2_inv_1 at the slow corner). At ss, 1.08 V and -40 C, which no Liberty "
+        "covers, this edge is far slower than the slow tables. With 23.4 fF on X, X and XN can "
+        "still be wrong 8 ns after an edge into AB = 11. The circuit is the one the paper's text "
         "gives and is not resized for it.",
+        "When one input switches while the other is low, F discharges through N1 or N2 into the "
+        "net of the input that holds still, so that input's driver is in series with the pass "
+        "device. The tables hold that input with an ideal source. With a weak driver there the "
+        "edge is slower than the table, which OpenSTA does not see.",
         "XN is driven from X, so the XN tables hold X at its max_capacitance of 23.4 fF and bound "
         "XN's delay from above.",
     ],

@@ -158,6 +158,10 @@ point named.
 | slow_1p08V_125C | ss | 1.08 V | 125 C |
 | fast_1p32V_m40C | ff | 1.32 V | -40 C |
 
+The slow corner does not bound xk_xorxnor2_kk14_1 and xk_xorxnor2_kim19_1. Their weakly
+held levels, X of kk14 at AB = 01 and F of kim19 at AB = 11, are lowest at ss, 1.08 V and
+-40 C. No Liberty covers that crossing, and there both cells fail as their datasheets say.
+
 Thresholds and units are the kit's: delays at 50%, slews from 20% to 80%, ns, pF and pJ.
 An XOR's arc from A to X is split by the state of B with `when`, and a default arc
 without `when` carries the slower state. While one output is measured, every other output
@@ -286,6 +290,9 @@ result.
 | `make block` | the flow, about 1 to 2 minutes on 8 cores |
 | `make prbs-test` | gate-level simulation of the routed netlist in Icarus: 127 PRBS states and both parities |
 | `make block-sta` | OpenSTA at the slow corner: worst setup slack at the 4.0 ns clock |
+
+At ss, 1.08 V and -40 C the xk_xorxnor2_kk14_1 and xk_xorxnor2_kim19_1 trees register wrong
+parity at the 4.0 ns clock. The slow corner's STA does not bound them.
 
 The flow's own `make lvs` fails as installed, so it is not run.
 
