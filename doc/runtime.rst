@@ -3,42 +3,49 @@ Runtime
 
 .ci/run prints the time of each step. The tables keep the figures of the CI runs that were
 read, so that you can see where the 60 minute budget goes. Every run below was made in a
-clean clone with an empty HOME (``CI=true HOME=$(mktemp -d) bash .ci/run``) and ended with
-``SIGNOFF PASS``.
+clean clone with an empty HOME (``CI=true HOME=$(mktemp -d) bash .ci/run``) and passed.
+Since the predecessor cells came in, signoff ends with ``SIGNOFF OPEN``, because the arcs
+and spec items that fail are rows of ``signoff/pending``.
 
 Two cores
 ---------
 
 The chip machine is specified with two cores. The run below was restricted to two of this
 machine's eight cores with ``taskset -c 0,1`` (``nproc`` gives 2, and the characteriser and
-the flow take that many workers), while a six-core run of the same commit used the other
-cores. It is the CI run of commit 6950eb7 on 2026-12-20, with nine cells (the four central
-cells, the three predecessor XOR-XNOR cells, xk_xor2tg_1 and xk_buf_4), three Liberty
-corners, the demonstrator block with six parity trees, the study benches and the
-dual-output and whole-path benches. It ended with ``SIGNOFF OPEN``: the arcs and swing
-items that fail are rows of ``signoff/pending``.
+the flow take that many workers), with no other run beside it. It is the CI run of commit
+77ed084 on 2026-12-20, with nine cells (the four central cells, the three predecessor
+XOR-XNOR cells, xk_xor2tg_1 and xk_buf_4), three Liberty corners, the demonstrator block
+with six parity trees, the study benches and the dual-output and whole-path benches. It
+ended with ``SIGNOFF OPEN``.
 
-=====================  ========  ===================================================
-Step                   Time (s)  What it runs
-=====================  ========  ===================================================
-system packages        0         checks make, patch and Icarus, installs what is missing
-make -k                534       .venv, layouts, LEF, ring check, Liberty, Verilog,
-                                 datasheets, the block
-  typ_1p20V_25C        129.3     characterisation of the nine cells on 2 workers
-  slow_1p08V_125C      115.7     characterisation of the nine cells on 2 workers
-  fast_1p32V_m40C      112.3     characterisation of the nine cells on 2 workers
-  block flow           100       ORFS from Verilog to the final GDS
-make test              812       pytest (594 passed, 10 listed misses) in 73 s, ring
-                                 check, signoff run, of which arcs 646 s and spec with
-                                 the benches 644 s, side by side
-total                  1346
-=====================  ========  ===================================================
+=====================  ========  ========  ==============================================
+Step                   77ed084   6950eb7   What it runs
+=====================  ========  ========  ==============================================
+system packages        0         0         checks make, patch and Icarus, installs what
+                                           is missing
+make -k                816       534       .venv, layouts, LEF, ring check, Liberty,
+                                           Verilog, datasheets, the block
+  typ_1p20V_25C        163.8     129.3     characterisation of the nine cells on 2 workers
+  slow_1p08V_125C      170.9     115.7     characterisation of the nine cells on 2 workers
+  fast_1p32V_m40C      183.2     112.3     characterisation of the nine cells on 2 workers
+  block flow           188       100       ORFS from Verilog to the final GDS
+make test              1102      812       pytest (594 passed, 10 listed misses), ring
+                                           check, signoff run
+  pytest               138       73
+  signoff arcs         844       646       side by side with spec
+  signoff spec         838       644       with the benches
+total                  1919      1346
+=====================  ========  ========  ==============================================
 
-The run takes 22 min 26 s and stays within the 60 minute limit with 37 minutes to spare.
-The six-core run of the same commit took 619 s. The two-core run of commit ac2768a, with
-the same cells, took 1352 s; with seven cells that of commit 95122a5 took 1308 s, and with
-the four central cells that of commit 2846761 took 468 s and that of commit b861ebd 1240 s,
-before the characteriser let the truncation error set its step.
+The run of commit 77ed084 takes 31 min 59 s and stays within the 60 minute limit with
+28 minutes to spare. Commit 77ed084 changes only documents and the datasheet notes, so
+the two runs build and check the same cells, Liberty and block. Every step of it is 1.3 to
+1.9 times slower than the same step of commit 6950eb7 in an earlier session, although a
+six-core run shared the machine with that one, so the machine's own speed varies by that
+much. Budget for the slower figure. The six-core run of commit 6950eb7 took 619 s. The two-core run of
+commit ac2768a, with the same cells, took 1352 s; with seven cells that of commit 95122a5
+took 1308 s, and with the four central cells that of commit 2846761 took 468 s and that of
+commit b861ebd 1240 s, before the characteriser let the truncation error set its step.
 
 Six cores
 ---------
